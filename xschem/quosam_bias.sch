@@ -9,69 +9,126 @@ C {iopin.sym} -560 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -440 0 0 {name=p2 lab=vss}
 C {opin.sym} -460 -400 0 0 {name=p3 lab=vb}
 C {opin.sym} -460 -360 0 0 {name=p4 lab=ntail}
-T {DIODE STACK, sets vb alone} 0 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -440 0 0 {name=R1 W=0.35 L=728 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -470 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 -410 0 1 {name=l2 lab=vb_hi}
-C {lab_pin.sym} -20 -440 0 0 {name=l3 lab=vss}
-T {feed 660k, 1.1 uA at typical, 0.5 uA left at slow_cold} 60 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=vb_hi}
-C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=vb_hi}
-C {lab_pin.sym} 20 -270 0 1 {name=l6 lab=vb}
-C {lab_pin.sym} 20 -300 0 1 {name=l7 lab=vss}
-T {upper diode, copy of the branch follower} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M2 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l8 lab=vb}
-C {lab_pin.sym} -20 -160 0 0 {name=l9 lab=vb}
-C {lab_pin.sym} 20 -130 0 1 {name=l10 lab=sb}
-C {lab_pin.sym} 20 -160 0 1 {name=l11 lab=vss}
-T {rectifier copy with its Rs, detector idle current equals the feed} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -50 0 1 {name=l12 lab=sb}
-C {lab_pin.sym} 0 10 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} -20 -20 0 0 {name=l14 lab=vss}
-T {Rs copy 20k} 60 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 70 0 1 {name=l15 lab=vb}
-C {lab_pin.sym} 0 130 0 1 {name=l16 lab=vss}
-T {vb filter 2 pF, pole far below the 1 kHz noise band edge with Rg} 60 90 0 0 0.2 0.2 {}
-T {TAIL AND LADDER BRANCH} 700 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -440 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -470 0 1 {name=l17 lab=pb}
-C {lab_pin.sym} 680 -440 0 0 {name=l18 lab=vb_hi}
-C {lab_pin.sym} 720 -410 0 1 {name=l19 lab=nb}
-C {lab_pin.sym} 720 -440 0 1 {name=l20 lab=vss}
-T {follower, puts one diode drop across RB, Vgs over R falls with temperature} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=0.35 L=518 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 -330 0 1 {name=l21 lab=nb}
-C {lab_pin.sym} 700 -270 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 680 -300 0 0 {name=l23 lab=vss}
-T {RB 470k, 1 uA branch} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=M4 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -190 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 680 -160 0 0 {name=l25 lab=pb}
-C {lab_pin.sym} 720 -130 0 1 {name=l26 lab=pb}
-C {lab_pin.sym} 720 -160 0 1 {name=l27 lab=vdd}
-T {PMOS diode, low Vt keeps the follower saturated at slow_cold} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=M5 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -50 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 680 -20 0 0 {name=l29 lab=pb}
-C {lab_pin.sym} 720 10 0 1 {name=l30 lab=ntail}
-C {lab_pin.sym} 720 -20 0 1 {name=l31 lab=vdd}
-T {mirror 1:1} 760 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M6 L=6 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 90 0 1 {name=l32 lab=ntail}
-C {lab_pin.sym} 680 120 0 0 {name=l33 lab=ntail}
-C {lab_pin.sym} 720 150 0 1 {name=l34 lab=nu}
-C {lab_pin.sym} 720 120 0 1 {name=l35 lab=vss}
-T {ntail unit, 1 uA in W 6 L 6 over 160k, sinks copy both} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 360 0 0 {name=R4 W=0.35 L=159.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 330 0 1 {name=l38 lab=nu}
-C {lab_pin.sym} 700 390 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 680 360 0 0 {name=l40 lab=vss}
-T {160k, 0.15 V of degeneration so the copies match to 0.3 percent} 760 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 240 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 210 0 1 {name=l36 lab=ntail}
-C {lab_pin.sym} 700 270 0 1 {name=l37 lab=vss}
-T {ntail decoupling 0.5 pF} 760 230 0 0 0.2 0.2 {}
+T {LEVEL BRANCH, DIODE STACK FED THROUGH RL1} 0 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 1 {name=l_M1_S lab=vdd}
+C {lab_pin.sym} -20 -440 0 0 {name=l_M1_G lab=vb}
+C {lab_pin.sym} 20 -410 0 1 {name=l_M1_D lab=p1}
+C {lab_pin.sym} 20 -440 0 1 {name=l_M1_B lab=vdd}
+T {copy of the first inverter PMOS} 60 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=p1}
+C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=p2}
+C {lab_pin.sym} -20 -300 0 0 {name=l_R1_B lab=vss}
+T {RL1 copy 400k} 60 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=M2 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 1 {name=l_M2_D lab=p2}
+C {lab_pin.sym} -20 -160 0 0 {name=l_M2_G lab=p2}
+C {lab_pin.sym} 20 -130 0 1 {name=l_M2_S lab=y}
+C {lab_pin.sym} 20 -160 0 1 {name=l_M2_B lab=y}
+T {level-shift diode copy} 60 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -20 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 1 {name=l_M3_D lab=y}
+C {lab_pin.sym} -20 -20 0 0 {name=l_M3_G lab=y}
+C {lab_pin.sym} 20 10 0 1 {name=l_M3_S lab=s4}
+C {lab_pin.sym} 20 -20 0 1 {name=l_M3_B lab=s4}
+T {second-inverter NMOS copy, y is where d1 idles} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R2 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 90 0 1 {name=l_R2_P lab=s4}
+C {lab_pin.sym} 0 150 0 1 {name=l_R2_M lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l_R2_B lab=vss}
+T {Rs2 copy, idle current (vdd - 2 Vgs) over RL1 + Rs2} 60 110 0 0 0.2 0.2 {}
+T {RECTIFIER BIAS} 700 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -470 0 1 {name=l_M4_D lab=pd}
+C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=y}
+C {lab_pin.sym} 720 -410 0 1 {name=l_M4_S lab=s4m}
+C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=s4m}
+T {takes the level current} 760 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -330 0 1 {name=l_R3_P lab=s4m}
+C {lab_pin.sym} 700 -270 0 1 {name=l_R3_M lab=vss}
+C {lab_pin.sym} 680 -300 0 0 {name=l_R3_B lab=vss}
+T {Rs2 copy} 760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=M5 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -190 0 1 {name=l_M5_S lab=vdd}
+C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=pd}
+C {lab_pin.sym} 720 -130 0 1 {name=l_M5_D lab=pd}
+C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=vdd}
+T {mirror 1:1} 760 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -20 0 0 {name=M6 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -50 0 1 {name=l_M6_S lab=vdd}
+C {lab_pin.sym} 680 -20 0 0 {name=l_M6_G lab=pd}
+C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vb}
+C {lab_pin.sym} 720 -20 0 1 {name=l_M6_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 90 0 1 {name=l_M7_D lab=vb}
+C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vb}
+C {lab_pin.sym} 720 150 0 1 {name=l_M7_S lab=s1}
+C {lab_pin.sym} 720 120 0 1 {name=l_M7_B lab=vss}
+T {rectifier copy, so the rectifiers idle at the level current} 760 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=R4 W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 230 0 1 {name=l_R4_P lab=s1}
+C {lab_pin.sym} 700 290 0 1 {name=l_R4_M lab=vss}
+C {lab_pin.sym} 680 260 0 0 {name=l_R4_B lab=vss}
+T {Rs copy 200k} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 370 0 1 {name=l_C1_P lab=vb}
+C {lab_pin.sym} 700 430 0 1 {name=l_C1_M lab=vss}
+T {vb filter 2 pF, pole far under the 1 kHz noise band edge with Rg} 760 390 0 0 0.2 0.2 {}
+T {TAIL AND LADDER BRANCH} 1400 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -440 0 0 {name=R5 W=0.35 L=498 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -470 0 1 {name=l_R5_P lab=vdd}
+C {lab_pin.sym} 1400 -410 0 1 {name=l_R5_M lab=na}
+C {lab_pin.sym} 1380 -440 0 0 {name=l_R5_B lab=vss}
+T {feed 500k, 0.5 uA left at slow_cold} 1460 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 1 {name=l_M8_D lab=na}
+C {lab_pin.sym} 1380 -300 0 0 {name=l_M8_G lab=na}
+C {lab_pin.sym} 1420 -270 0 1 {name=l_M8_S lab=nm}
+C {lab_pin.sym} 1420 -300 0 1 {name=l_M8_B lab=vss}
+T {upper diode} 1460 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=M9 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -190 0 1 {name=l_M9_D lab=nm}
+C {lab_pin.sym} 1380 -160 0 0 {name=l_M9_G lab=nm}
+C {lab_pin.sym} 1420 -130 0 1 {name=l_M9_S lab=vss}
+C {lab_pin.sym} 1420 -160 0 1 {name=l_M9_B lab=vss}
+T {lower diode} 1460 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -20 0 0 {name=M10 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -50 0 1 {name=l_M10_D lab=pb}
+C {lab_pin.sym} 1380 -20 0 0 {name=l_M10_G lab=na}
+C {lab_pin.sym} 1420 10 0 1 {name=l_M10_S lab=nb}
+C {lab_pin.sym} 1420 -20 0 1 {name=l_M10_B lab=vss}
+T {follower, one Vgs across RB, current falls with temperature} 1460 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 120 0 0 {name=R6 W=0.35 L=518 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 90 0 1 {name=l_R6_P lab=nb}
+C {lab_pin.sym} 1400 150 0 1 {name=l_R6_M lab=vss}
+C {lab_pin.sym} 1380 120 0 0 {name=l_R6_B lab=vss}
+T {RB 470k} 1460 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 260 0 0 {name=M11 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l_M11_S lab=vdd}
+C {lab_pin.sym} 1380 260 0 0 {name=l_M11_G lab=pb}
+C {lab_pin.sym} 1420 290 0 1 {name=l_M11_D lab=pb}
+C {lab_pin.sym} 1420 260 0 1 {name=l_M11_B lab=vdd}
+T {low Vt keeps the follower saturated at slow_cold} 1460 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=M12 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l_M12_S lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l_M12_G lab=pb}
+C {lab_pin.sym} 1420 430 0 1 {name=l_M12_D lab=ntail}
+C {lab_pin.sym} 1420 400 0 1 {name=l_M12_B lab=vdd}
+T {mirror 1:1} 1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=M13 L=6 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 510 0 1 {name=l_M13_D lab=ntail}
+C {lab_pin.sym} 1380 540 0 0 {name=l_M13_G lab=ntail}
+C {lab_pin.sym} 1420 570 0 1 {name=l_M13_S lab=nt}
+C {lab_pin.sym} 1420 540 0 1 {name=l_M13_B lab=vss}
+T {ntail unit, its copies sink the tails, ladder and followers} 1460 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 680 0 0 {name=R7 W=0.35 L=79.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 650 0 1 {name=l_R7_P lab=nt}
+C {lab_pin.sym} 1400 710 0 1 {name=l_R7_M lab=vss}
+C {lab_pin.sym} 1380 680 0 0 {name=l_R7_B lab=vss}
+T {80k, 90 mV of degeneration so the copies match and the tails keep their headroom} 1460 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 820 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 790 0 1 {name=l_C2_P lab=ntail}
+C {lab_pin.sym} 1400 850 0 1 {name=l_C2_M lab=vss}
+T {ntail decoupling 0.5 pF} 1460 810 0 0 0.2 0.2 {}

@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {DETECTOR} 0 -560 0 0 0.4 0.4 {}
-T {REPLICA, same sizes, common-centroid with the detector} 1400 -560 0 0 0.4 0.4 {}
 T {PORTS} -600 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -440 0 0 {name=p2 lab=vss}
@@ -14,133 +12,175 @@ C {ipin.sym} -560 -360 0 0 {name=p4 lab=vb}
 C {ipin.sym} -560 -320 0 0 {name=p5 lab=ntail}
 C {opin.sym} -460 -280 0 0 {name=p6 lab=det_out}
 C {opin.sym} -460 -240 0 0 {name=p7 lab=rep_out}
+T {DETECTOR, FIRST INVERTER} 0 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -440 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -470 0 1 {name=l1 lab=tap}
-C {lab_pin.sym} 0 -410 0 1 {name=l2 lab=g}
-T {Cc 2.05 pF, gate gets 0.92 of the tap} 60 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -330 0 1 {name=l3 lab=g}
-C {lab_pin.sym} 0 -270 0 1 {name=l4 lab=vb}
-C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=vss}
-T {Rg 100k, high-pass at 1.1 MHz, well under the 9.8 MHz PRBS7 line, and a short tail for the gate charge that Cgs rectifies} 60 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -470 0 1 {name=l_C1_P lab=tap}
+C {lab_pin.sym} 0 -410 0 1 {name=l_C1_M lab=g}
+T {Cc 2.05 pF, gate keeps 0.92 of the tap} 60 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=0.35 L=69.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=vb}
+C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=g}
+C {lab_pin.sym} -20 -300 0 0 {name=l_R1_B lab=vss}
+T {Rg 70k, high-pass at 1.1 MHz, under the 9.8 MHz PRBS7 line} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=d1}
-C {lab_pin.sym} -20 -160 0 0 {name=l7 lab=g}
-C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=s1}
-C {lab_pin.sym} 20 -160 0 1 {name=l9 lab=vss}
-T {rectifier, 45 um2 for 0.7 mV Vt sigma, L 0.5 to keep quasi-static rectification honest} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -50 0 1 {name=l10 lab=s1}
-C {lab_pin.sym} 0 10 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} -20 -20 0 0 {name=l12 lab=vss}
-T {Rs 20k, average-current feedback limits the law above 200 mV} 60 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 70 0 1 {name=l13 lab=s1}
-C {lab_pin.sym} 0 130 0 1 {name=l14 lab=vss}
-T {Cs 0.97 pF, source held at RF so the law is flat over the band} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R3 W=0.69 L=653 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 190 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 0 250 0 1 {name=l16 lab=d1}
-C {lab_pin.sym} -20 220 0 0 {name=l17 lab=vss}
-T {RL 300k, gain set by resistors, 0.1 percent match} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} -20 340 0 0 {name=l19 lab=d1}
-C {lab_pin.sym} 20 370 0 1 {name=l20 lab=d1}
-C {lab_pin.sym} 20 340 0 1 {name=l21 lab=vdd}
-T {load PMOS, diode across RL, conducts past 0.8 V drop and compresses the top} 60 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 460 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 430 0 1 {name=l22 lab=d1}
-C {lab_pin.sym} 0 490 0 1 {name=l23 lab=vdd}
-T {C1 0.13 pF, collects the average, 70 ns with RL and the drain} 60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -440 0 0 {name=R4 W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -470 0 1 {name=l24 lab=d1}
-C {lab_pin.sym} 600 -410 0 1 {name=l25 lab=dg}
-C {lab_pin.sym} 580 -440 0 0 {name=l26 lab=vss}
-T {R of R-Cd, 60k, with Cd and the follower gate 60 ns and 36 dB at 200 MHz} 660 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 1 {name=l27 lab=dg}
-C {lab_pin.sym} 600 -270 0 1 {name=l28 lab=vss}
-T {Cd 0.29 pF, beside 0.7 pF of follower gate} 660 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M3 L=1 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -190 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 580 -160 0 0 {name=l30 lab=dg}
-C {lab_pin.sym} 620 -130 0 1 {name=l31 lab=det_out}
-C {lab_pin.sym} 620 -160 0 1 {name=l32 lab=det_out}
-T {follower, low Vt for preamp headroom at 1.62 V, 120 um2 for 0.8 mV offset sigma, body on source in deep n-well so the gain stays 1} 660 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=det_out}
-C {lab_pin.sym} 580 0 0 0 {name=l34 lab=ntail}
-C {lab_pin.sym} 620 30 0 1 {name=l35 lab=sk}
-C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vss}
-T {follower sink, 1.5x the ntail unit} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 140 0 0 {name=R9 W=0.35 L=106.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 110 0 1 {name=l73 lab=sk}
-C {lab_pin.sym} 600 170 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 580 140 0 0 {name=l75 lab=vss}
-T {107k, source degeneration as in the ntail unit} 660 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -470 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 1400 -410 0 1 {name=l38 lab=gr}
-T {Cc} 1460 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R5 W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -330 0 1 {name=l39 lab=gr}
-C {lab_pin.sym} 1400 -270 0 1 {name=l40 lab=vb}
-C {lab_pin.sym} 1380 -300 0 0 {name=l41 lab=vss}
-T {Rg} 1460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=M5 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -190 0 1 {name=l42 lab=d1r}
-C {lab_pin.sym} 1380 -160 0 0 {name=l43 lab=gr}
-C {lab_pin.sym} 1420 -130 0 1 {name=l44 lab=s1r}
-C {lab_pin.sym} 1420 -160 0 1 {name=l45 lab=vss}
-T {rectifier replica} 1460 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R6 W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -50 0 1 {name=l46 lab=s1r}
-C {lab_pin.sym} 1400 10 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1380 -20 0 0 {name=l48 lab=vss}
-T {Rs} 1460 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l49 lab=s1r}
-C {lab_pin.sym} 1400 130 0 1 {name=l50 lab=vss}
-T {Cs} 1460 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 220 0 0 {name=R7 W=0.69 L=653 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 190 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 1400 250 0 1 {name=l52 lab=d1r}
-C {lab_pin.sym} 1380 220 0 0 {name=l53 lab=vss}
-T {RL} 1460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 340 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 310 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 1380 340 0 0 {name=l55 lab=d1r}
-C {lab_pin.sym} 1420 370 0 1 {name=l56 lab=d1r}
-C {lab_pin.sym} 1420 340 0 1 {name=l57 lab=vdd}
-T {load PMOS} 1460 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 460 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 430 0 1 {name=l58 lab=d1r}
-C {lab_pin.sym} 1400 490 0 1 {name=l59 lab=vdd}
-T {C1} 1460 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -440 0 0 {name=R8 W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -470 0 1 {name=l60 lab=d1r}
-C {lab_pin.sym} 2000 -410 0 1 {name=l61 lab=dgr}
-C {lab_pin.sym} 1980 -440 0 0 {name=l62 lab=vss}
-T {R of R-Cd} 2060 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=C8 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -330 0 1 {name=l63 lab=dgr}
-C {lab_pin.sym} 2000 -270 0 1 {name=l64 lab=vss}
-T {Cd} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -160 0 0 {name=M7 L=1 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -190 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1980 -160 0 0 {name=l66 lab=dgr}
-C {lab_pin.sym} 2020 -130 0 1 {name=l67 lab=rep_out}
-C {lab_pin.sym} 2020 -160 0 1 {name=l68 lab=rep_out}
-T {follower} 2060 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M8 L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l69 lab=rep_out}
-C {lab_pin.sym} 1980 0 0 0 {name=l70 lab=ntail}
-C {lab_pin.sym} 2020 30 0 1 {name=l71 lab=skr}
-C {lab_pin.sym} 2020 0 0 1 {name=l72 lab=vss}
-T {follower sink} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 140 0 0 {name=R10 W=0.35 L=106.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 110 0 1 {name=l76 lab=skr}
-C {lab_pin.sym} 2000 170 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1980 140 0 0 {name=l78 lab=vss}
-T {107k} 2060 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -190 0 1 {name=l_M1_D lab=d1}
+C {lab_pin.sym} -20 -160 0 0 {name=l_M1_G lab=g}
+C {lab_pin.sym} 20 -130 0 1 {name=l_M1_S lab=s1}
+C {lab_pin.sym} 20 -160 0 1 {name=l_M1_B lab=vss}
+T {rectifier at the edge of turn-on, 45 um2 for matching, L 0.5 keeps quasi-static rectification honest} 60 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -50 0 1 {name=l_R2_P lab=s1}
+C {lab_pin.sym} 0 10 0 1 {name=l_R2_M lab=vss}
+C {lab_pin.sym} -20 -20 0 0 {name=l_R2_B lab=vss}
+T {Rs 200k, gm Rs near 6, so code 1 hardly depends on the idle current} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 90 0 1 {name=l_C2_P lab=s1}
+C {lab_pin.sym} 0 150 0 1 {name=l_C2_M lab=vss}
+T {Cs 1 pF, source held at RF so only the average current is degenerated} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l_M2_S lab=vdd}
+C {lab_pin.sym} -20 260 0 0 {name=l_M2_G lab=g}
+C {lab_pin.sym} 20 290 0 1 {name=l_M2_D lab=p1}
+C {lab_pin.sym} 20 260 0 1 {name=l_M2_B lab=vdd}
+T {inverter PMOS, strongly on, 1 V of gate drive at slow_cold} 60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R3 W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 370 0 1 {name=l_R3_P lab=p1}
+C {lab_pin.sym} 0 430 0 1 {name=l_R3_M lab=p2}
+C {lab_pin.sym} -20 400 0 0 {name=l_R3_B lab=vss}
+T {RL1 400k, signal load, wide for 0.1 percent match} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l_M3_D lab=p2}
+C {lab_pin.sym} -20 540 0 0 {name=l_M3_G lab=p2}
+C {lab_pin.sym} 20 570 0 1 {name=l_M3_S lab=d1}
+C {lab_pin.sym} 20 540 0 1 {name=l_M3_B lab=d1}
+T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles} 60 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 650 0 1 {name=l_C3_P lab=d1}
+C {lab_pin.sym} 0 710 0 1 {name=l_C3_M lab=vss}
+T {C1 0.13 pF, collects the average, keeps RF out of the second inverter} 60 670 0 0 0.2 0.2 {}
+T {DETECTOR, SECOND INVERTER AND FOLLOWER} 700 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=0.35 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -470 0 1 {name=l_M4_S lab=vdd}
+C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=d1}
+C {lab_pin.sym} 720 -410 0 1 {name=l_M4_D lab=p3}
+C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=vdd}
+T {inverter PMOS, W/L 57 so it stays a switch at 0.65 V of gate drive at slow_cold} 760 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=0.69 L=1365 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -330 0 1 {name=l_R4_P lab=p3}
+C {lab_pin.sym} 700 -270 0 1 {name=l_R4_M lab=d2}
+C {lab_pin.sym} 680 -300 0 0 {name=l_R4_B lab=vss}
+T {RL2 650k, range I4 RL2 near 0.5 V at slow_cold} 760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -190 0 1 {name=l_M5_D lab=d2}
+C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=d1}
+C {lab_pin.sym} 720 -130 0 1 {name=l_M5_S lab=s4}
+C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=s4}
+T {edge device, starved by the signal, 160 um2, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -50 0 1 {name=l_R5_P lab=s4}
+C {lab_pin.sym} 700 10 0 1 {name=l_R5_M lab=vss}
+C {lab_pin.sym} 680 -20 0 0 {name=l_R5_B lab=vss}
+T {Rs2 620k, gain RL2 over Rs2 and idle current set by resistors} 760 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 120 0 0 {name=M6 L=2 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 90 0 1 {name=l_M6_D lab=vdd}
+C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
+C {lab_pin.sym} 720 150 0 1 {name=l_M6_S lab=fs}
+C {lab_pin.sym} 720 120 0 1 {name=l_M6_B lab=fs}
+T {follower, 160 um2 and W/L 40 for a low Vgs, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 230 0 1 {name=l_M7_D lab=fs}
+C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}
+C {lab_pin.sym} 720 290 0 1 {name=l_M7_S lab=sk}
+C {lab_pin.sym} 720 260 0 1 {name=l_M7_B lab=vss}
+T {follower sink, 1.5 ntail units} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R6 W=0.35 L=53.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 370 0 1 {name=l_R6_P lab=sk}
+C {lab_pin.sym} 700 430 0 1 {name=l_R6_M lab=vss}
+C {lab_pin.sym} 680 400 0 0 {name=l_R6_B lab=vss}
+T {53k, degeneration as in the ntail unit} 760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 540 0 0 {name=R7 W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 510 0 1 {name=l_R7_P lab=fs}
+C {lab_pin.sym} 700 570 0 1 {name=l_R7_M lab=det_out}
+C {lab_pin.sym} 680 540 0 0 {name=l_R7_B lab=vss}
+T {R of R-Cd 60k, after the follower so the pole holds} 760 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 680 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 650 0 1 {name=l_C4_P lab=det_out}
+C {lab_pin.sym} 700 710 0 1 {name=l_C4_M lab=vss}
+T {Cd 0.29 pF} 760 670 0 0 0.2 0.2 {}
+T {REPLICA, FIRST INVERTER} 1400 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=C1r model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -470 0 1 {name=l_C1r_P lab=vss}
+C {lab_pin.sym} 1400 -410 0 1 {name=l_C1r_M lab=gr}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R1r W=0.35 L=69.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -330 0 1 {name=l_R1r_P lab=vb}
+C {lab_pin.sym} 1400 -270 0 1 {name=l_R1r_M lab=gr}
+C {lab_pin.sym} 1380 -300 0 0 {name=l_R1r_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=M1r L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -190 0 1 {name=l_M1r_D lab=d1r}
+C {lab_pin.sym} 1380 -160 0 0 {name=l_M1r_G lab=gr}
+C {lab_pin.sym} 1420 -130 0 1 {name=l_M1r_S lab=s1r}
+C {lab_pin.sym} 1420 -160 0 1 {name=l_M1r_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R2r W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -50 0 1 {name=l_R2r_P lab=s1r}
+C {lab_pin.sym} 1400 10 0 1 {name=l_R2r_M lab=vss}
+C {lab_pin.sym} 1380 -20 0 0 {name=l_R2r_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 120 0 0 {name=C2r model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 90 0 1 {name=l_C2r_P lab=s1r}
+C {lab_pin.sym} 1400 150 0 1 {name=l_C2r_M lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 260 0 0 {name=M2r L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l_M2r_S lab=vdd}
+C {lab_pin.sym} 1380 260 0 0 {name=l_M2r_G lab=gr}
+C {lab_pin.sym} 1420 290 0 1 {name=l_M2r_D lab=p1r}
+C {lab_pin.sym} 1420 260 0 1 {name=l_M2r_B lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R3r W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 370 0 1 {name=l_R3r_P lab=p1r}
+C {lab_pin.sym} 1400 430 0 1 {name=l_R3r_M lab=p2r}
+C {lab_pin.sym} 1380 400 0 0 {name=l_R3r_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 540 0 0 {name=M3r L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 510 0 1 {name=l_M3r_D lab=p2r}
+C {lab_pin.sym} 1380 540 0 0 {name=l_M3r_G lab=p2r}
+C {lab_pin.sym} 1420 570 0 1 {name=l_M3r_S lab=d1r}
+C {lab_pin.sym} 1420 540 0 1 {name=l_M3r_B lab=d1r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 650 0 1 {name=l_C3r_P lab=d1r}
+C {lab_pin.sym} 1400 710 0 1 {name=l_C3r_M lab=vss}
+T {REPLICA, SECOND INVERTER AND FOLLOWER} 2100 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M4r L=0.35 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 1 {name=l_M4r_S lab=vdd}
+C {lab_pin.sym} 2080 -440 0 0 {name=l_M4r_G lab=d1r}
+C {lab_pin.sym} 2120 -410 0 1 {name=l_M4r_D lab=p3r}
+C {lab_pin.sym} 2120 -440 0 1 {name=l_M4r_B lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=0.69 L=1365 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -330 0 1 {name=l_R4r_P lab=p3r}
+C {lab_pin.sym} 2100 -270 0 1 {name=l_R4r_M lab=d2r}
+C {lab_pin.sym} 2080 -300 0 0 {name=l_R4r_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=M5r L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -190 0 1 {name=l_M5r_D lab=d2r}
+C {lab_pin.sym} 2080 -160 0 0 {name=l_M5r_G lab=d1r}
+C {lab_pin.sym} 2120 -130 0 1 {name=l_M5r_S lab=s4r}
+C {lab_pin.sym} 2120 -160 0 1 {name=l_M5r_B lab=s4r}
+C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -50 0 1 {name=l_R5r_P lab=s4r}
+C {lab_pin.sym} 2100 10 0 1 {name=l_R5r_M lab=vss}
+C {lab_pin.sym} 2080 -20 0 0 {name=l_R5r_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 120 0 0 {name=M6r L=2 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 90 0 1 {name=l_M6r_D lab=vdd}
+C {lab_pin.sym} 2080 120 0 0 {name=l_M6r_G lab=d2r}
+C {lab_pin.sym} 2120 150 0 1 {name=l_M6r_S lab=fsr}
+C {lab_pin.sym} 2120 120 0 1 {name=l_M6r_B lab=fsr}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=M7r L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 230 0 1 {name=l_M7r_D lab=fsr}
+C {lab_pin.sym} 2080 260 0 0 {name=l_M7r_G lab=ntail}
+C {lab_pin.sym} 2120 290 0 1 {name=l_M7r_S lab=skr}
+C {lab_pin.sym} 2120 260 0 1 {name=l_M7r_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R6r W=0.35 L=53.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 370 0 1 {name=l_R6r_P lab=skr}
+C {lab_pin.sym} 2100 430 0 1 {name=l_R6r_M lab=vss}
+C {lab_pin.sym} 2080 400 0 0 {name=l_R6r_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 540 0 0 {name=R7r W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 510 0 1 {name=l_R7r_P lab=fsr}
+C {lab_pin.sym} 2100 570 0 1 {name=l_R7r_M lab=rep_out}
+C {lab_pin.sym} 2080 540 0 0 {name=l_R7r_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 680 0 0 {name=C4r model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 650 0 1 {name=l_C4r_P lab=rep_out}
+C {lab_pin.sym} 2100 710 0 1 {name=l_C4r_M lab=vss}
