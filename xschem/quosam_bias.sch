@@ -21,7 +21,7 @@ C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=p1}
 C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=p2}
 C {lab_pin.sym} -20 -300 0 0 {name=l_R1_B lab=vss}
 T {RL1 copy 400k} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=M2 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=M2 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l_M2_D lab=p2}
 C {lab_pin.sym} -20 -160 0 0 {name=l_M2_G lab=p2}
 C {lab_pin.sym} 20 -130 0 1 {name=l_M2_S lab=y}
@@ -50,24 +50,24 @@ C {lab_pin.sym} 700 -330 0 1 {name=l_R3_P lab=s4m}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R3_M lab=vss}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R3_B lab=vss}
 T {Rs2 copy} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=M5 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 1 {name=l_M5_S lab=vdd}
 C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=pd}
 C {lab_pin.sym} 720 -130 0 1 {name=l_M5_D lab=pd}
 C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=vdd}
-T {mirror 1:1} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -20 0 0 {name=M6 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror 1:1, low Vt leaves M4 0.4 V at slow_cold} 760 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=M6 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -50 0 1 {name=l_M6_S lab=vdd}
 C {lab_pin.sym} 680 -20 0 0 {name=l_M6_G lab=pd}
 C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vb}
 C {lab_pin.sym} 720 -20 0 1 {name=l_M6_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l_M7_D lab=vb}
 C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vb}
 C {lab_pin.sym} 720 150 0 1 {name=l_M7_S lab=s1}
 C {lab_pin.sym} 720 120 0 1 {name=l_M7_B lab=vss}
 T {rectifier copy, so the rectifiers idle at the level current} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=R4 W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=R4 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 230 0 1 {name=l_R4_P lab=s1}
 C {lab_pin.sym} 700 290 0 1 {name=l_R4_M lab=vss}
 C {lab_pin.sym} 680 260 0 0 {name=l_R4_B lab=vss}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1380 400 0 0 {name=l_M12_G lab=pb}
 C {lab_pin.sym} 1420 430 0 1 {name=l_M12_D lab=ntail}
 C {lab_pin.sym} 1420 400 0 1 {name=l_M12_B lab=vdd}
 T {mirror 1:1} 1460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=M13 L=6 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=M13 L=12 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 1 {name=l_M13_D lab=ntail}
 C {lab_pin.sym} 1380 540 0 0 {name=l_M13_G lab=ntail}
 C {lab_pin.sym} 1420 570 0 1 {name=l_M13_S lab=nt}

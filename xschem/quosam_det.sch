@@ -22,17 +22,17 @@ C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=vb}
 C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=g}
 C {lab_pin.sym} -20 -300 0 0 {name=l_R1_B lab=vss}
 T {Rg 70k, high-pass at 1.1 MHz, under the 9.8 MHz PRBS7 line} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l_M1_D lab=d1}
 C {lab_pin.sym} -20 -160 0 0 {name=l_M1_G lab=g}
 C {lab_pin.sym} 20 -130 0 1 {name=l_M1_S lab=s1}
 C {lab_pin.sym} 20 -160 0 1 {name=l_M1_B lab=vss}
-T {rectifier at the edge of turn-on, 45 um2 for matching, L 0.5 keeps quasi-static rectification honest} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+T {rectifier at the edge of turn-on, 60 um2 for matching within the input capacitance, L 0.5 keeps quasi-static rectification honest} 60 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -50 0 1 {name=l_R2_P lab=s1}
 C {lab_pin.sym} 0 10 0 1 {name=l_R2_M lab=vss}
 C {lab_pin.sym} -20 -20 0 0 {name=l_R2_B lab=vss}
-T {Rs 200k, gm Rs near 6, so code 1 hardly depends on the idle current} 60 -30 0 0 0.2 0.2 {}
+T {Rs 200k, gm Rs near 6, so code 1 hardly depends on the idle current, 1200 um2 for 0.08 percent match} 60 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 1 {name=l_C2_P lab=s1}
 C {lab_pin.sym} 0 150 0 1 {name=l_C2_M lab=vss}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 0 370 0 1 {name=l_R3_P lab=p1}
 C {lab_pin.sym} 0 430 0 1 {name=l_R3_M lab=p2}
 C {lab_pin.sym} -20 400 0 0 {name=l_R3_B lab=vss}
 T {RL1 400k, signal load, wide for 0.1 percent match} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M3 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l_M3_D lab=p2}
 C {lab_pin.sym} -20 540 0 0 {name=l_M3_G lab=p2}
 C {lab_pin.sym} 20 570 0 1 {name=l_M3_S lab=d1}
 C {lab_pin.sym} 20 540 0 1 {name=l_M3_B lab=d1}
-T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles} 60 530 0 0 0.2 0.2 {}
+T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles, 320 um2} 60 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 650 0 1 {name=l_C3_P lab=d1}
 C {lab_pin.sym} 0 710 0 1 {name=l_C3_M lab=vss}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
 C {lab_pin.sym} 720 150 0 1 {name=l_M6_S lab=fs}
 C {lab_pin.sym} 720 120 0 1 {name=l_M6_B lab=fs}
 T {follower, 160 um2 and W/L 40 for a low Vgs, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=12 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l_M7_D lab=fs}
 C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}
 C {lab_pin.sym} 720 290 0 1 {name=l_M7_S lab=sk}
@@ -115,12 +115,12 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R1r W=0.35 L=69.4 model=res
 C {lab_pin.sym} 1400 -330 0 1 {name=l_R1r_P lab=vb}
 C {lab_pin.sym} 1400 -270 0 1 {name=l_R1r_M lab=gr}
 C {lab_pin.sym} 1380 -300 0 0 {name=l_R1r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=M1r L=0.5 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=M1r L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -190 0 1 {name=l_M1r_D lab=d1r}
 C {lab_pin.sym} 1380 -160 0 0 {name=l_M1r_G lab=gr}
 C {lab_pin.sym} 1420 -130 0 1 {name=l_M1r_S lab=s1r}
 C {lab_pin.sym} 1420 -160 0 1 {name=l_M1r_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R2r W=0.69 L=420 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R2r W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -50 0 1 {name=l_R2r_P lab=s1r}
 C {lab_pin.sym} 1400 10 0 1 {name=l_R2r_M lab=vss}
 C {lab_pin.sym} 1380 -20 0 0 {name=l_R2r_B lab=vss}
@@ -136,7 +136,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R3r W=1.41 L=1716 model=res_
 C {lab_pin.sym} 1400 370 0 1 {name=l_R3r_P lab=p1r}
 C {lab_pin.sym} 1400 430 0 1 {name=l_R3r_M lab=p2r}
 C {lab_pin.sym} 1380 400 0 0 {name=l_R3r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 540 0 0 {name=M3r L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 540 0 0 {name=M3r L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 1 {name=l_M3r_D lab=p2r}
 C {lab_pin.sym} 1380 540 0 0 {name=l_M3r_G lab=p2r}
 C {lab_pin.sym} 1420 570 0 1 {name=l_M3r_S lab=d1r}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2120 90 0 1 {name=l_M6r_D lab=vdd}
 C {lab_pin.sym} 2080 120 0 0 {name=l_M6r_G lab=d2r}
 C {lab_pin.sym} 2120 150 0 1 {name=l_M6r_S lab=fsr}
 C {lab_pin.sym} 2120 120 0 1 {name=l_M6r_B lab=fsr}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=M7r L=6 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=M7r L=12 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l_M7r_D lab=fsr}
 C {lab_pin.sym} 2080 260 0 0 {name=l_M7r_G lab=ntail}
 C {lab_pin.sym} 2120 290 0 1 {name=l_M7r_S lab=skr}

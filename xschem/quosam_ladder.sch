@@ -124,7 +124,7 @@ C {lab_pin.sym} 0 1190 0 1 {name=l58 lab=t8n}
 C {lab_pin.sym} 0 1250 0 1 {name=l59 lab=t9n}
 C {lab_pin.sym} -20 1220 0 0 {name=l60 lab=vss}
 T {35.35k} 60 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=M1 L=6 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=M1 L=12 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l61 lab=t9n}
 C {lab_pin.sym} 20 1390 0 1 {name=l62 lab=ls}
 C {lab_pin.sym} -20 1360 0 0 {name=l63 lab=ntail}
