@@ -16,47 +16,47 @@ C {lab_pin.sym} -20 -440 0 0 {name=l_M1_G lab=vb}
 C {lab_pin.sym} 20 -410 0 1 {name=l_M1_D lab=p1}
 C {lab_pin.sym} 20 -440 0 1 {name=l_M1_B lab=vdd}
 T {copy of the first inverter PMOS} 60 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=p1}
 C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=p2}
 C {lab_pin.sym} -20 -300 0 0 {name=l_R1_B lab=vss}
-T {RL1 copy 400k} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=M2 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {RL1 copy 200k, level current (vdd - 2 Vgs) over RL1 + Rs2, 2 uA at typical} 60 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=M2 L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l_M2_D lab=p2}
 C {lab_pin.sym} -20 -160 0 0 {name=l_M2_G lab=p2}
 C {lab_pin.sym} 20 -130 0 1 {name=l_M2_S lab=y}
 C {lab_pin.sym} 20 -160 0 1 {name=l_M2_B lab=y}
 T {level-shift diode copy} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -20 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -20 0 0 {name=M3 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l_M3_D lab=y}
 C {lab_pin.sym} -20 -20 0 0 {name=l_M3_G lab=y}
 C {lab_pin.sym} 20 10 0 1 {name=l_M3_S lab=s4}
 C {lab_pin.sym} 20 -20 0 1 {name=l_M3_B lab=s4}
 T {second-inverter NMOS copy, y is where d1 idles} 60 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R2 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R2 W=0.69 L=651 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l_R2_P lab=s4}
 C {lab_pin.sym} 0 150 0 1 {name=l_R2_M lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l_R2_B lab=vss}
-T {Rs2 copy, idle current (vdd - 2 Vgs) over RL1 + Rs2} 60 110 0 0 0.2 0.2 {}
+T {Rs2 copy 310k} 60 110 0 0 0.2 0.2 {}
 T {RECTIFIER BIAS} 700 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l_M4_D lab=pd}
 C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=y}
 C {lab_pin.sym} 720 -410 0 1 {name=l_M4_S lab=s4m}
 C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=s4m}
 T {takes the level current} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=0.69 L=651 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l_R3_P lab=s4m}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R3_M lab=vss}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R3_B lab=vss}
 T {Rs2 copy} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 1 {name=l_M5_S lab=vdd}
 C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=pd}
 C {lab_pin.sym} 720 -130 0 1 {name=l_M5_D lab=pd}
 C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=vdd}
 T {mirror 1:1, low Vt leaves M4 0.4 V at slow_cold} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=M6 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=M6 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -50 0 1 {name=l_M6_S lab=vdd}
 C {lab_pin.sym} 680 -20 0 0 {name=l_M6_G lab=pd}
 C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vb}
@@ -67,15 +67,33 @@ C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vb}
 C {lab_pin.sym} 720 150 0 1 {name=l_M7_S lab=s1}
 C {lab_pin.sym} 720 120 0 1 {name=l_M7_B lab=vss}
 T {rectifier copy, so the rectifiers idle at the level current} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=R4 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=R4 W=1.41 L=433.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 230 0 1 {name=l_R4_P lab=s1}
 C {lab_pin.sym} 700 290 0 1 {name=l_R4_M lab=vss}
 C {lab_pin.sym} 680 260 0 0 {name=l_R4_B lab=vss}
-T {Rs copy 200k} 760 250 0 0 0.2 0.2 {}
+T {Rs copy 100k} 760 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l_C1_P lab=vb}
 C {lab_pin.sym} 700 430 0 1 {name=l_C1_M lab=vss}
-T {vb filter 2 pF, pole far under the 1 kHz noise band edge with Rg} 760 390 0 0 0.2 0.2 {}
+T {vb filter 2 pF} 760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 540 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 510 0 1 {name=l_M14_S lab=vdd}
+C {lab_pin.sym} 680 540 0 0 {name=l_M14_G lab=vss}
+C {lab_pin.sym} 720 570 0 1 {name=l_M14_D lab=nsb}
+C {lab_pin.sym} 720 540 0 1 {name=l_M14_B lab=vdd}
+T {START-UP OF vb, weak pull-up, 0.2 uA once vb is up} 760 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 680 0 0 {name=M15 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 650 0 1 {name=l_M15_D lab=nsb}
+C {lab_pin.sym} 680 680 0 0 {name=l_M15_G lab=vb}
+C {lab_pin.sym} 720 710 0 1 {name=l_M15_S lab=vss}
+C {lab_pin.sym} 720 680 0 1 {name=l_M15_B lab=vss}
+T {senses vb, low Vt so it wins against the pull-up at slow_cold} 760 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 820 0 0 {name=M16 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 790 0 1 {name=l_M16_D lab=vdd}
+C {lab_pin.sym} 680 820 0 0 {name=l_M16_G lab=nsb}
+C {lab_pin.sym} 720 850 0 1 {name=l_M16_S lab=vb}
+C {lab_pin.sym} 720 820 0 1 {name=l_M16_B lab=vss}
+T {charges vb and the Cc until vb passes a threshold, then off} 760 810 0 0 0.2 0.2 {}
 T {TAIL AND LADDER BRANCH} 1400 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -440 0 0 {name=R5 W=0.35 L=498 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -470 0 1 {name=l_R5_P lab=vdd}
@@ -132,3 +150,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 820 0 0 {name=C2 model=cap_mim_m3_1 W=16 
 C {lab_pin.sym} 1400 790 0 1 {name=l_C2_P lab=ntail}
 C {lab_pin.sym} 1400 850 0 1 {name=l_C2_M lab=vss}
 T {ntail decoupling 0.5 pF} 1460 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 1 {name=l_M17_S lab=vdd}
+C {lab_pin.sym} 1380 960 0 0 {name=l_M17_G lab=vss}
+C {lab_pin.sym} 1420 990 0 1 {name=l_M17_D lab=nst}
+C {lab_pin.sym} 1420 960 0 1 {name=l_M17_B lab=vdd}
+T {START-UP OF ntail, weak pull-up} 1460 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1100 0 0 {name=M18 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l_M18_D lab=nst}
+C {lab_pin.sym} 1380 1100 0 0 {name=l_M18_G lab=ntail}
+C {lab_pin.sym} 1420 1130 0 1 {name=l_M18_S lab=vss}
+C {lab_pin.sym} 1420 1100 0 1 {name=l_M18_B lab=vss}
+T {senses ntail} 1460 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1240 0 0 {name=M19 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1210 0 1 {name=l_M19_D lab=vdd}
+C {lab_pin.sym} 1380 1240 0 0 {name=l_M19_G lab=nst}
+C {lab_pin.sym} 1420 1270 0 1 {name=l_M19_S lab=ntail}
+C {lab_pin.sym} 1420 1240 0 1 {name=l_M19_B lab=vss}
+T {charges the 20 pF of tail gates, then off} 1460 1230 0 0 0.2 0.2 {}

@@ -28,11 +28,11 @@ C {lab_pin.sym} -20 -160 0 0 {name=l_M1_G lab=g}
 C {lab_pin.sym} 20 -130 0 1 {name=l_M1_S lab=s1}
 C {lab_pin.sym} 20 -160 0 1 {name=l_M1_B lab=vss}
 T {rectifier at the edge of turn-on, 60 um2 for matching within the input capacitance, L 0.5 keeps quasi-static rectification honest} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R2 W=1.41 L=433.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -50 0 1 {name=l_R2_P lab=s1}
 C {lab_pin.sym} 0 10 0 1 {name=l_R2_M lab=vss}
 C {lab_pin.sym} -20 -20 0 0 {name=l_R2_B lab=vss}
-T {Rs 200k, gm Rs near 6, so code 1 hardly depends on the idle current, 1200 um2 for 0.08 percent match} 60 -30 0 0 0.2 0.2 {}
+T {Rs 100k, gm Rs near 6 at 2 uA, so code 1 hardly depends on the idle current, 600 um2} 60 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 1 {name=l_C2_P lab=s1}
 C {lab_pin.sym} 0 150 0 1 {name=l_C2_M lab=vss}
@@ -43,21 +43,21 @@ C {lab_pin.sym} -20 260 0 0 {name=l_M2_G lab=g}
 C {lab_pin.sym} 20 290 0 1 {name=l_M2_D lab=p1}
 C {lab_pin.sym} 20 260 0 1 {name=l_M2_B lab=vdd}
 T {inverter PMOS, strongly on, 1 V of gate drive at slow_cold} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R3 W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R3 W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l_R3_P lab=p1}
 C {lab_pin.sym} 0 430 0 1 {name=l_R3_M lab=p2}
 C {lab_pin.sym} -20 400 0 0 {name=l_R3_B lab=vss}
-T {RL1 400k, signal load, wide for 0.1 percent match} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M3 L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {RL1 200k, signal load at 2 uA, wide for 0.1 percent match} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 540 0 0 {name=M3 L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l_M3_D lab=p2}
 C {lab_pin.sym} -20 540 0 0 {name=l_M3_G lab=p2}
 C {lab_pin.sym} 20 570 0 1 {name=l_M3_S lab=d1}
 C {lab_pin.sym} 20 540 0 1 {name=l_M3_B lab=d1}
-T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles, 320 um2} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles, 640 um2} 60 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 650 0 1 {name=l_C3_P lab=d1}
 C {lab_pin.sym} 0 710 0 1 {name=l_C3_M lab=vss}
-T {C1 0.13 pF, collects the average, keeps RF out of the second inverter} 60 670 0 0 0.2 0.2 {}
+T {C1 0.24 pF, collects the average, keeps RF out of the second inverter} 60 670 0 0 0.2 0.2 {}
 T {DETECTOR, SECOND INVERTER AND FOLLOWER} 700 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=0.35 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l_M4_S lab=vdd}
@@ -65,39 +65,39 @@ C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=d1}
 C {lab_pin.sym} 720 -410 0 1 {name=l_M4_D lab=p3}
 C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=vdd}
 T {inverter PMOS, W/L 57 so it stays a switch at 0.65 V of gate drive at slow_cold} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=0.69 L=1365 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=0.69 L=341 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l_R4_P lab=p3}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R4_M lab=d2}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R4_B lab=vss}
-T {RL2 650k, range I4 RL2 near 0.5 V at slow_cold} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {RL2 162k, range I4 RL2 near 0.5 V at slow_cold, low impedance for noise} 760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 1 {name=l_M5_D lab=d2}
 C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=d1}
 C {lab_pin.sym} 720 -130 0 1 {name=l_M5_S lab=s4}
 C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=s4}
-T {edge device, starved by the signal, 160 um2, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+T {edge device, two level-branch copies, starved by the signal, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=0.69 L=325.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -50 0 1 {name=l_R5_P lab=s4}
 C {lab_pin.sym} 700 10 0 1 {name=l_R5_M lab=vss}
 C {lab_pin.sym} 680 -20 0 0 {name=l_R5_B lab=vss}
-T {Rs2 620k, gain RL2 over Rs2 and idle current set by resistors} 760 -30 0 0 0.2 0.2 {}
+T {Rs2 155k, half the copy in the bias, gain RL2 over Rs2, idle current set by resistors} 760 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 120 0 0 {name=M6 L=2 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l_M6_D lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
 C {lab_pin.sym} 720 150 0 1 {name=l_M6_S lab=fs}
 C {lab_pin.sym} 720 120 0 1 {name=l_M6_B lab=fs}
 T {follower, 160 um2 and W/L 40 for a low Vgs, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=12 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=12 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l_M7_D lab=fs}
 C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}
 C {lab_pin.sym} 720 290 0 1 {name=l_M7_S lab=sk}
 C {lab_pin.sym} 720 260 0 1 {name=l_M7_B lab=vss}
-T {follower sink, 1.5 ntail units} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R6 W=0.35 L=53.2 model=res_high_po spiceprefix=X mult=1}
+T {follower sink, 3 ntail units, current for the follower noise} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R6 W=0.35 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 370 0 1 {name=l_R6_P lab=sk}
 C {lab_pin.sym} 700 430 0 1 {name=l_R6_M lab=vss}
 C {lab_pin.sym} 680 400 0 0 {name=l_R6_B lab=vss}
-T {53k, degeneration as in the ntail unit} 760 390 0 0 0.2 0.2 {}
+T {27k, degeneration as in the ntail unit} 760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 540 0 0 {name=R7 W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 510 0 1 {name=l_R7_P lab=fs}
 C {lab_pin.sym} 700 570 0 1 {name=l_R7_M lab=det_out}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l_M1r_D lab=d1r}
 C {lab_pin.sym} 1380 -160 0 0 {name=l_M1r_G lab=gr}
 C {lab_pin.sym} 1420 -130 0 1 {name=l_M1r_S lab=s1r}
 C {lab_pin.sym} 1420 -160 0 1 {name=l_M1r_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R2r W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -20 0 0 {name=R2r W=1.41 L=433.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -50 0 1 {name=l_R2r_P lab=s1r}
 C {lab_pin.sym} 1400 10 0 1 {name=l_R2r_M lab=vss}
 C {lab_pin.sym} 1380 -20 0 0 {name=l_R2r_B lab=vss}
@@ -132,16 +132,16 @@ C {lab_pin.sym} 1420 230 0 1 {name=l_M2r_S lab=vdd}
 C {lab_pin.sym} 1380 260 0 0 {name=l_M2r_G lab=gr}
 C {lab_pin.sym} 1420 290 0 1 {name=l_M2r_D lab=p1r}
 C {lab_pin.sym} 1420 260 0 1 {name=l_M2r_B lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R3r W=1.41 L=1716 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R3r W=1.41 L=867.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 1 {name=l_R3r_P lab=p1r}
 C {lab_pin.sym} 1400 430 0 1 {name=l_R3r_M lab=p2r}
 C {lab_pin.sym} 1380 400 0 0 {name=l_R3r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 540 0 0 {name=M3r L=4 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 540 0 0 {name=M3r L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 1 {name=l_M3r_D lab=p2r}
 C {lab_pin.sym} 1380 540 0 0 {name=l_M3r_G lab=p2r}
 C {lab_pin.sym} 1420 570 0 1 {name=l_M3r_S lab=d1r}
 C {lab_pin.sym} 1420 540 0 1 {name=l_M3r_B lab=d1r}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 650 0 1 {name=l_C3r_P lab=d1r}
 C {lab_pin.sym} 1400 710 0 1 {name=l_C3r_M lab=vss}
 T {REPLICA, SECOND INVERTER AND FOLLOWER} 2100 -560 0 0 0.4 0.4 {}
@@ -150,16 +150,16 @@ C {lab_pin.sym} 2120 -470 0 1 {name=l_M4r_S lab=vdd}
 C {lab_pin.sym} 2080 -440 0 0 {name=l_M4r_G lab=d1r}
 C {lab_pin.sym} 2120 -410 0 1 {name=l_M4r_D lab=p3r}
 C {lab_pin.sym} 2120 -440 0 1 {name=l_M4r_B lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=0.69 L=1365 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=0.69 L=341 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -330 0 1 {name=l_R4r_P lab=p3r}
 C {lab_pin.sym} 2100 -270 0 1 {name=l_R4r_M lab=d2r}
 C {lab_pin.sym} 2080 -300 0 0 {name=l_R4r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=M5r L=4 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=M5r L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -190 0 1 {name=l_M5r_D lab=d2r}
 C {lab_pin.sym} 2080 -160 0 0 {name=l_M5r_G lab=d1r}
 C {lab_pin.sym} 2120 -130 0 1 {name=l_M5r_S lab=s4r}
 C {lab_pin.sym} 2120 -160 0 1 {name=l_M5r_B lab=s4r}
-C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=0.69 L=1302 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=0.69 L=325.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -50 0 1 {name=l_R5r_P lab=s4r}
 C {lab_pin.sym} 2100 10 0 1 {name=l_R5r_M lab=vss}
 C {lab_pin.sym} 2080 -20 0 0 {name=l_R5r_B lab=vss}
@@ -168,19 +168,21 @@ C {lab_pin.sym} 2120 90 0 1 {name=l_M6r_D lab=vdd}
 C {lab_pin.sym} 2080 120 0 0 {name=l_M6r_G lab=d2r}
 C {lab_pin.sym} 2120 150 0 1 {name=l_M6r_S lab=fsr}
 C {lab_pin.sym} 2120 120 0 1 {name=l_M6r_B lab=fsr}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=M7r L=12 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=M7r L=12 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l_M7r_D lab=fsr}
 C {lab_pin.sym} 2080 260 0 0 {name=l_M7r_G lab=ntail}
 C {lab_pin.sym} 2120 290 0 1 {name=l_M7r_S lab=skr}
 C {lab_pin.sym} 2120 260 0 1 {name=l_M7r_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R6r W=0.35 L=53.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R6r W=0.35 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 370 0 1 {name=l_R6r_P lab=skr}
 C {lab_pin.sym} 2100 430 0 1 {name=l_R6r_M lab=vss}
 C {lab_pin.sym} 2080 400 0 0 {name=l_R6r_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 540 0 0 {name=R7r W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 540 0 0 {name=R7r W=0.35 L=149.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 510 0 1 {name=l_R7r_P lab=fsr}
 C {lab_pin.sym} 2100 570 0 1 {name=l_R7r_M lab=rep_out}
 C {lab_pin.sym} 2080 540 0 0 {name=l_R7r_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 680 0 0 {name=C4r model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {replica R 150k, the replica carries no signal, so its noise is filtered to 0.5 MHz} 2160 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 680 0 0 {name=C4r model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 650 0 1 {name=l_C4r_P lab=rep_out}
 C {lab_pin.sym} 2100 710 0 1 {name=l_C4r_M lab=vss}
+T {replica Cd 2 pF} 2160 670 0 0 0.2 0.2 {}
