@@ -24,112 +24,112 @@ C {opin.sym} -660 -80 0 0 {name=p16 lab=refn4}
 C {opin.sym} -660 -40 0 0 {name=p17 lab=refn5}
 C {opin.sym} -660 0 0 0 {name=p18 lab=refn6}
 T {STRING, pair k at plus and minus half its level about the preamplifier common mode} 0 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -680 0 0 {name=R1 W=1.41 L=673.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -680 0 0 {name=R1 W=1.41 L=722.94 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -710 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -650 0 1 {name=l2 lab=t9p}
 C {lab_pin.sym} -20 -680 0 0 {name=l3 lab=vss}
-T {top 155.3k, trimmed at typical so the centre sits on the preamplifier common mode, centre at vdd - It RL like the preamplifier, 2 RL over 2 units} 60 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -580 0 0 {name=R2 W=1.41 L=152.27 model=res_high_po spiceprefix=X mult=1}
+T {top 166.8k, trimmed so the centre sits on the preamplifier common mode at typical} 60 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -580 0 0 {name=R2 W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -610 0 1 {name=l4 lab=t9p}
 C {lab_pin.sym} 0 -550 0 1 {name=l5 lab=t8p}
 C {lab_pin.sym} -20 -580 0 0 {name=l6 lab=vss}
-T {35.35k} 60 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -480 0 0 {name=R3 W=1.41 L=121.12 model=res_high_po spiceprefix=X mult=1}
+T {33.53k} 60 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -480 0 0 {name=R3 W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -510 0 1 {name=l7 lab=t8p}
 C {lab_pin.sym} 0 -450 0 1 {name=l8 lab=t7p}
 C {lab_pin.sym} -20 -480 0 0 {name=l9 lab=vss}
-T {28.17k} 60 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -380 0 0 {name=R4 W=1.41 L=93.07 model=res_high_po spiceprefix=X mult=1}
+T {27.25k} 60 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -380 0 0 {name=R4 W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -410 0 1 {name=l10 lab=t7p}
 C {lab_pin.sym} 0 -350 0 1 {name=l11 lab=t6p}
 C {lab_pin.sym} -20 -380 0 0 {name=l12 lab=vss}
-T {21.71k} 60 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -280 0 0 {name=R5 W=1.41 L=69.39 model=res_high_po spiceprefix=X mult=1}
+T {20.63k} 60 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -280 0 0 {name=R5 W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -310 0 1 {name=l13 lab=t6p}
 C {lab_pin.sym} 0 -250 0 1 {name=l14 lab=t5p}
 C {lab_pin.sym} -20 -280 0 0 {name=l15 lab=vss}
-T {16.26k} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -180 0 0 {name=R6 W=1.41 L=50.47 model=res_high_po spiceprefix=X mult=1}
+T {15.27k} 60 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -180 0 0 {name=R6 W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -210 0 1 {name=l16 lab=t5p}
 C {lab_pin.sym} 0 -150 0 1 {name=l17 lab=t4p}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 lab=vss}
-T {11.90k} 60 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R7 W=1.41 L=35.64 model=res_high_po spiceprefix=X mult=1}
+T {11.04k} 60 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R7 W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -110 0 1 {name=l19 lab=t4p}
 C {lab_pin.sym} 0 -50 0 1 {name=l20 lab=t3p}
 C {lab_pin.sym} -20 -80 0 0 {name=l21 lab=vss}
-T {8.49k} 60 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 20 0 0 {name=R8 W=1.41 L=24.36 model=res_high_po spiceprefix=X mult=1}
+T {7.78k} 60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 20 0 0 {name=R8 W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -10 0 1 {name=l22 lab=t3p}
 C {lab_pin.sym} 0 50 0 1 {name=l23 lab=t2p}
 C {lab_pin.sym} -20 20 0 0 {name=l24 lab=vss}
-T {5.89k} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R9 W=1.41 L=16.08 model=res_high_po spiceprefix=X mult=1}
+T {5.34k} 60 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R9 W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l25 lab=t2p}
 C {lab_pin.sym} 0 150 0 1 {name=l26 lab=t1p}
 C {lab_pin.sym} -20 120 0 0 {name=l27 lab=vss}
-T {3.98k} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R10 W=1.41 L=10.25 model=res_high_po spiceprefix=X mult=1}
+T {3.58k} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R10 W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l28 lab=t1p}
 C {lab_pin.sym} 0 250 0 1 {name=l29 lab=t0p}
 C {lab_pin.sym} -20 220 0 0 {name=l30 lab=vss}
-T {2.64k} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R11 W=1.41 L=40.22 model=res_high_po spiceprefix=X mult=1}
+T {2.35k} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R11 W=1.41 L=35.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 1 {name=l31 lab=t0p}
 C {lab_pin.sym} 0 350 0 1 {name=l32 lab=t0n}
 C {lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
-T {pair 0, 9.54k, taps from the chain at typical and 1 GHz} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R12 W=1.41 L=10.25 model=res_high_po spiceprefix=X mult=1}
+T {pair 0, 8.43k, taps from the chain at typical and 1 GHz} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R12 W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 390 0 1 {name=l34 lab=t0n}
 C {lab_pin.sym} 0 450 0 1 {name=l35 lab=t1n}
 C {lab_pin.sym} -20 420 0 0 {name=l36 lab=vss}
-T {2.64k} 60 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R13 W=1.41 L=16.08 model=res_high_po spiceprefix=X mult=1}
+T {2.35k} 60 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R13 W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 490 0 1 {name=l37 lab=t1n}
 C {lab_pin.sym} 0 550 0 1 {name=l38 lab=t2n}
 C {lab_pin.sym} -20 520 0 0 {name=l39 lab=vss}
-T {3.98k} 60 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=R14 W=1.41 L=24.36 model=res_high_po spiceprefix=X mult=1}
+T {3.58k} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=R14 W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 590 0 1 {name=l40 lab=t2n}
 C {lab_pin.sym} 0 650 0 1 {name=l41 lab=t3n}
 C {lab_pin.sym} -20 620 0 0 {name=l42 lab=vss}
-T {5.89k} 60 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R15 W=1.41 L=35.64 model=res_high_po spiceprefix=X mult=1}
+T {5.34k} 60 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R15 W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 690 0 1 {name=l43 lab=t3n}
 C {lab_pin.sym} 0 750 0 1 {name=l44 lab=t4n}
 C {lab_pin.sym} -20 720 0 0 {name=l45 lab=vss}
-T {8.49k} 60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=R16 W=1.41 L=50.47 model=res_high_po spiceprefix=X mult=1}
+T {7.78k} 60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=R16 W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 790 0 1 {name=l46 lab=t4n}
 C {lab_pin.sym} 0 850 0 1 {name=l47 lab=t5n}
 C {lab_pin.sym} -20 820 0 0 {name=l48 lab=vss}
-T {11.90k} 60 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 920 0 0 {name=R17 W=1.41 L=69.39 model=res_high_po spiceprefix=X mult=1}
+T {11.04k} 60 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 920 0 0 {name=R17 W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 890 0 1 {name=l49 lab=t5n}
 C {lab_pin.sym} 0 950 0 1 {name=l50 lab=t6n}
 C {lab_pin.sym} -20 920 0 0 {name=l51 lab=vss}
-T {16.26k} 60 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1020 0 0 {name=R18 W=1.41 L=93.07 model=res_high_po spiceprefix=X mult=1}
+T {15.27k} 60 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1020 0 0 {name=R18 W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 990 0 1 {name=l52 lab=t6n}
 C {lab_pin.sym} 0 1050 0 1 {name=l53 lab=t7n}
 C {lab_pin.sym} -20 1020 0 0 {name=l54 lab=vss}
-T {21.71k} 60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R19 W=1.41 L=121.12 model=res_high_po spiceprefix=X mult=1}
+T {20.63k} 60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R19 W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1090 0 1 {name=l55 lab=t7n}
 C {lab_pin.sym} 0 1150 0 1 {name=l56 lab=t8n}
 C {lab_pin.sym} -20 1120 0 0 {name=l57 lab=vss}
-T {28.17k} 60 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1220 0 0 {name=R20 W=1.41 L=152.27 model=res_high_po spiceprefix=X mult=1}
+T {27.25k} 60 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1220 0 0 {name=R20 W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1190 0 1 {name=l58 lab=t8n}
 C {lab_pin.sym} 0 1250 0 1 {name=l59 lab=t9n}
 C {lab_pin.sym} -20 1220 0 0 {name=l60 lab=vss}
-T {35.35k} 60 1210 0 0 0.2 0.2 {}
+T {33.53k} 60 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=M1 L=12 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l61 lab=t9n}
 C {lab_pin.sym} 20 1390 0 1 {name=l62 lab=ls}
 C {lab_pin.sym} -20 1360 0 0 {name=l63 lab=ntail}
 C {lab_pin.sym} 20 1360 0 1 {name=l64 lab=vss}
-T {sink, 2 ntail units, half the preamplifier tail so the centre tracks its common mode} 60 1350 0 0 0.2 0.2 {}
+T {sink, 2 ntail units against 8 in each preamplifier tail, so the centre tracks the common mode} 60 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R21 W=1.41 L=172.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1470 0 1 {name=l65 lab=ls}
 C {lab_pin.sym} 0 1530 0 1 {name=l66 lab=vss}
