@@ -7,7 +7,7 @@ CORNER ?= typical
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist test signoff check bench records dr2 clean
+.PHONY: all netlist test signoff check bench whole records dr2 design clean
 
 all: netlist logic
 
@@ -40,14 +40,33 @@ check: all test
 bench: all
 	signoff sim signoff/quosam.toml $(BENCH) --corner $(CORNER)
 
+whole: all
+	signoff sim signoff/quosam.toml whole --corner typical
+	@grep -h -E '^(range|sine|prbs7|code|function)' build/signoff/quosam.sim.whole/spec/whole/typical/command.log
+
 # RECORDS
-records: dr2
+records: dr2 design
 
 dr2: all
 	signoff sim benches/records.toml dr2 --corner typical --at temp=-40,27,85
 	@mkdir -p runs/dr2
 	python3 -m benches.dr2 build/signoff/quosam_records.sim.dr2/spec/dr2/typical_temp_*/command.log \
 	  > runs/dr2/table.md
+
+# Operating points, staircases and a step, kept in runs/design/ for the detector's design note.
+design: all
+	@mkdir -p runs/design
+	for corner in typical slow_cold; do \
+	  echo "# signoff sim benches/records.toml levels --corner $$corner --at amplitude=0,0.04,0.4" > runs/design/levels_$$corner.txt; \
+	  signoff sim benches/records.toml levels --corner $$corner --at amplitude=0,0.04,0.4 | grep '^levels' | sed 's/, /\n    /g' >> runs/design/levels_$$corner.txt; \
+	done
+	for corner in slow_cold fast_hot; do \
+	  echo "# signoff sim benches/records.toml staircase --corner $$corner" > runs/design/staircase_$$corner.txt; \
+	  signoff sim benches/records.toml staircase --corner $$corner > /dev/null; \
+	  grep -E 'mV in|=' build/signoff/quosam_records.sim.staircase/spec/staircase/$$corner/command.log >> runs/design/staircase_$$corner.txt; \
+	done
+	echo "# signoff sim benches/records.toml node_step --corner slow_cold" > runs/design/node_step_slow_cold.txt
+	signoff sim benches/records.toml node_step --corner slow_cold | grep '^node_step' | sed 's/, /\n    /g' >> runs/design/node_step_slow_cold.txt
 
 clean:
 	rm -rf build

@@ -6,10 +6,14 @@ from pathlib import Path
 from .checks import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FATAL = re.compile(r"^\s*(error|fatal)\b|^\s*\S.*\berror:", re.IGNORECASE)
+DECKS = ROOT / "benches"
+FATAL = re.compile(r"^\s*(error|fatal)\b|^\s*\S.*\berror:|is not a valid .* line, ignored|"
+                   r"^\s*undefined parameter|timestep too small|simulation\(s\) aborted|"
+                   r"no such command", re.IGNORECASE)
 REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
 REVERSAL_LIMIT = 10e-12
+PROJECT_INCLUDE = re.compile(r"^\.include\s+['\"]?\$ROOT/([^'\"\s]+)['\"]?\s*$", re.IGNORECASE)
+LOCAL_INCLUDE = re.compile(r"^\.include\s+['\"]?([\w.-]+)['\"]?\s*$", re.IGNORECASE)
 
 
 class Corner:
@@ -36,25 +40,67 @@ class Corner:
         # The netlist must be read here, so that signoff sees these cells simulated.
         self.cells = self.netlist.read_text()
 
-    def deck(self, title, body, stdcells=False, includes=()):
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
-        if stdcells:
-            lines.append(f".include {os.path.expandvars(STDCELLS)}")
-        for include in includes:
-            # Project files are inlined so that $ROOT in them points at this project.
-            path = ROOT / include
-            if not path.is_file():
-                raise MeasurementError(f"{include}: no such file")
-            lines.append(f"* {include}")
-            lines.append(path.read_text().replace("$ROOT", str(ROOT)))
-        return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+    def place(self, name):
+        """Folder of the run called name, where its data files and results are."""
+        return self.folder / name
 
-    def run(self, name, text, timeout=1500):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(text)
+    def compose(self, deck, parameters=None, data=()):
+        """Text of a deck of benches/ with this corner's models and cells and changed defaults."""
+        path = DECKS / deck
+        if not path.is_file():
+            raise MeasurementError(f"benches/{deck}: no such deck")
+        lines = path.read_text().splitlines()
+        if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+            raise MeasurementError(f"benches/{deck}: the first line must be its title")
+
+        # PARAMETERS
+        for name, value in (parameters or {}).items():
+            pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+            found = [index for index, line in enumerate(lines) if pattern.match(line)]
+            if len(found) != 1:
+                raise MeasurementError(f"benches/{deck} has {len(found)} defaults for {name}")
+            lines[found[0]] = f".param {name} = {value}"
+
+        # INCLUDES
+        body = []
+        included = set()
+        for line in lines[1:]:
+            project = PROJECT_INCLUDE.match(line.strip())
+            local = LOCAL_INCLUDE.match(line.strip())
+            if project:
+                # Project files are inlined so that $ROOT in them points at this project.
+                source = ROOT / project.group(1)
+                if not source.is_file():
+                    raise MeasurementError(f"benches/{deck}: {project.group(1)}: no such file")
+                body.append(f"* {project.group(1)}")
+                body.append(source.read_text().replace("$ROOT", str(ROOT)))
+                continue
+            if local:
+                included.add(local.group(1))
+            body.append(line)
+        absent = [name for name in data if name not in included]
+        if absent:
+            raise MeasurementError(f"benches/{deck} does not include {', '.join(absent)}")
+        missing = sorted(included - set(data))
+        if missing:
+            raise MeasurementError(f"benches/{deck} needs {', '.join(missing)}")
+
+        head = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        return "\n".join(head + body) + "\n"
+
+    def run_deck(self, name, deck, parameters=None, data=None, timeout=1500):
+        """Run a deck of benches/ in a folder of its own, with data files written beside it."""
+        data = data or {}
+        folder = self.place(name)
+        folder.mkdir(parents=True, exist_ok=True)
+        text = self.compose(deck, parameters, data)
+        for file_name, content in data.items():
+            (folder / file_name).write_text(content.rstrip("\n") + "\n")
+        stem = Path(deck).stem
+        (folder / f"{stem}.sp").write_text(text)
+        log = folder / f"{stem}.log"
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+            done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
                                   capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise MeasurementError(f"{name}: ngspice ran past {timeout} s") from None
@@ -85,21 +131,3 @@ class Corner:
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def device_size(cells, subckt, name):
-    """W and L of one device of a subcircuit in a netlist text."""
-    block = re.search(rf"^\.subckt {re.escape(subckt)}\s.*?^\.ends", cells,
-                      re.S | re.I | re.M)
-    if not block:
-        raise MeasurementError(f"{subckt} not in the netlist")
-    line = re.search(rf"^{re.escape(name)}\s.*$", block.group(0), re.M | re.I)
-    if not line:
-        raise MeasurementError(f"{name} not in {subckt}")
-    sizes = {}
-    for key in ("w", "l"):
-        found = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", line.group(0), re.I)
-        if not found:
-            raise MeasurementError(f"{name} in {subckt} has no {key}")
-        sizes[key] = float(found.group(1))
-    return sizes["w"], sizes["l"]

@@ -1,9 +1,7 @@
-from .bench import emit
 from .checks import MeasurementError
 from .spice import read_figures
-from .stimulus import carrier, clock, ends, envelope
+from .stimulus import average_measures, ends, envelope, prbs7_pattern, sample_measures
 
-OPTIONS = ".option reltol=1e-4"
 WINDOW = 250e-9
 RANGE_PAIRS = {"H": range(0, 7), "L": range(3, 10)}
 
@@ -14,98 +12,72 @@ def step_for(frequency):
 
 
 def chain_staircase(corner, name, levels_mv, frequency=1e9, hold=1.2e-6, first_hold=None,
-                    waveform="sine"):
+                    waveform="sine", detector=False):
     """Settled chain output (pre_p - pre_n, mV) at each level of an ascending staircase.
 
-    Runs bias, detector and preamplifier alone, which is enough for the transfer curve.
+    With detector set, the settled detector output (det_out - rep_out, mV) follows as a second list.
     """
     first_hold = first_hold or hold
     holds = [first_hold] + [hold] * (len(levels_mv) - 1)
     finish = ends(holds)
-    lines = [
-        "vdd vdd 0 {vdd}",
-        envelope(levels_mv, holds),
-        carrier(waveform, frequency),
-        "xbias vdd 0 vb ntail quosam_bias",
-        "xdet vdd 0 tap vb ntail det_out rep_out quosam_det",
-        "xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp",
-        "cw_tap tap 0 20f",
-        OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "save v(pre_p) v(pre_n)",
-        f"tran {step_for(frequency)} {finish[-1]:.6g} 0",
-        "let out = v(pre_p) - v(pre_n)",
-    ]
-    for index, end in enumerate(finish):
-        lines.append(f"meas tran out_{index} avg out from={end - WINDOW:.6g} to={end:.6g}")
-    lines.append(".endc")
-    text = corner.deck(f"{name}, chain staircase", "\n".join(lines))
-    log = corner.run(name, text)
-    figures = read_figures(log, [f"out_{index}" for index in range(len(levels_mv))])
-    return [figures[f"out_{index}"] * 1e3 for index in range(len(levels_mv))]
+    measures = [average_measures("out", "out", finish, WINDOW)]
+    if detector:
+        measures.append(average_measures("detector", "detector", finish, WINDOW))
+    data = {"staircase.inc": envelope(levels_mv, holds), "measures.inc": "\n".join(measures)}
+    parameters = {"step": step_for(frequency), "stop": f"{finish[-1]:.6g}"}
+    if waveform == "sine":
+        deck = "chain_staircase.sp"
+        parameters["frequency"] = f"{frequency:.6g}"
+    elif waveform == "prbs7":
+        # Alternate bits are the pattern's fastest cycle, at half the bit rate. Its edges are
+        # corners of the PWL, where ngspice places a step anyway.
+        deck = "chain_prbs7.sp"
+        parameters["step"] = step_for(frequency / 2)
+        data["pattern.inc"] = prbs7_pattern(frequency)
+    else:
+        raise MeasurementError(f"unknown waveform {waveform!r}")
+    log = corner.run_deck(name, deck, parameters, data)
+
+    count = len(levels_mv)
+    outputs = read_figures(log, [f"out_{index}" for index in range(count)])
+    chain = [outputs[f"out_{index}"] * 1e3 for index in range(count)]
+    if not detector:
+        return chain
+    inputs = read_figures(log, [f"detector_{index}" for index in range(count)])
+    return chain, [inputs[f"detector_{index}"] * 1e3 for index in range(count)]
 
 
 def tap_levels(corner, name):
     """Differential tap levels (mV) of all ten pairs from an operating point of bias and ladder."""
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vb ntail quosam_bias",
-        "vrl rl 0 0",
-        "vrh rh 0 {vdd}",
-        "xlow vdd 0 rl ntail " + " ".join(f"lp{j}" for j in range(7)) + " "
-        + " ".join(f"ln{j}" for j in range(7)) + " quosam_ladder",
-        "xhigh vdd 0 rh ntail " + " ".join(f"hp{j}" for j in range(7)) + " "
-        + " ".join(f"hn{j}" for j in range(7)) + " quosam_ladder",
-        ".control",
-        "set num_threads=1",
-        "op",
-    ]
-    for j in range(7):
-        lines.append(f"let pair{j} = (v(lp{j}) - v(ln{j})) * 1000")
-        lines.append(f'echo "pair{j} = $&pair{j}"')
-    for j in range(7, 10):
-        lines.append(f"let pair{j} = (v(hp{j - 3}) - v(hn{j - 3})) * 1000")
-        lines.append(f'echo "pair{j} = $&pair{j}"')
-    lines.append(".endc")
-    text = corner.deck(f"{name}, ladder taps", "\n".join(lines))
-    log = corner.run(name, text)
+    log = corner.run_deck(name, "ladder_taps.sp")
     figures = read_figures(log, [f"pair{k}" for k in range(10)])
     return [figures[f"pair{k}"] for k in range(10)]
 
 
+def operating_point(corner, name):
+    """Chain, detector and pair-0 levels (mV) and the preamplifier common mode (V) at zero
+    input, each also without mismatch under the name with _nominal."""
+    names = ["chain", "detector", "tap0", "common", "chain_nominal", "detector_nominal",
+             "tap0_nominal"]
+    return read_figures(corner.run_deck(name, "operating_point.sp"), names)
+
+
 def front_decisions(corner, name, range_name, levels_mv, frequency=1e9, hold=0.5e-6,
-                    first_hold=1.0e-6, waveform="sine"):
+                    first_hold=1.0e-6):
     """Comparator outputs of the whole analog front at the end of each ascending level."""
+    if range_name not in RANGE_PAIRS:
+        raise MeasurementError(f"unknown range {range_name!r}")
     holds = [first_hold] + [hold] * (len(levels_mv) - 1)
     # Levels end 25 ns after a falling clock edge, so the last decision is 75 ns old.
     finish = ends(holds)
-    bit = 1 if range_name == "L" else 0
-    outputs = " ".join(f"th{j}" for j in range(7))
-    lines = [
-        "vdd vdd 0 {vdd}",
-        f"vrange range_l 0 {{{bit}*vdd}}",
-        clock(),
-        envelope(levels_mv, holds),
-        carrier(waveform, frequency),
-        f"xfront vdd 0 tap range_l clk {outputs} quosam_front",
-        OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(f"v(th{j})" for j in range(7)),
-        f"tran {step_for(frequency)} {finish[-1]:.6g} 0",
-    ]
-    for index, end in enumerate(finish):
-        for j in range(7):
-            lines.append(f"meas tran q{j}_{index} find v(th{j}) at={end - 10e-9:.6g}")
-    lines.append(".endc")
-    text = corner.deck(f"{name}, front decisions in range {range_name}", "\n".join(lines),
-                       stdcells=True, includes=["spice/quosam_front.spice"])
-    log = corner.run(name, text)
+    reads = [end - 10e-9 for end in finish]
+    outputs = [(f"q{j}", f"v(th{j})") for j in range(7)]
+    data = {"staircase.inc": envelope(levels_mv, holds),
+            "measures.inc": sample_measures(outputs, reads)}
+    parameters = {"frequency": f"{frequency:.6g}", "range_bit": 1 if range_name == "L" else 0,
+                  "step": step_for(frequency), "stop": f"{finish[-1]:.6g}"}
+    log = corner.run_deck(name, "front_decisions.sp", parameters, data)
     names = [f"q{j}_{index}" for index in range(len(levels_mv)) for j in range(7)]
     figures = read_figures(log, names)
     return [[1 if figures[f"q{j}_{index}"] > corner.vdd / 2 else 0 for j in range(7)]
             for index in range(len(levels_mv))]
-
-
-__all__ = ["chain_staircase", "emit", "front_decisions", "tap_levels", "RANGE_PAIRS"]

@@ -1,13 +1,13 @@
-import math
-
-SOURCE_OHMS = 50
 START = 25e-9
 
 
-def clock(node="clk", vdd="{vdd}"):
-    """10 MHz clock through a kit inverter, rising at 50 ns and every 100 ns after."""
-    return (f"vckin ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)\n"
-            f"xckbuf ckin 0 0 vdd vdd {node} sky130_fd_sc_hd__inv_4")
+def pwl(points):
+    """PWL of (time, value) pairs, where a value may also be a parameter expression."""
+    words = []
+    for time, value in points:
+        words.append(f"{time:.7g}")
+        words.append(value if isinstance(value, str) else f"{value:.6g}")
+    return "pwl(" + " ".join(words) + ")"
 
 
 def envelope(levels_mv, holds, start=START, ramp=1e-9):
@@ -20,7 +20,7 @@ def envelope(levels_mv, holds, start=START, ramp=1e-9):
         points.append((edge + ramp, level * 1e-3))
         previous = level * 1e-3
         edge += hold
-    return "vamp amp 0 pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
+    return "vamp amp 0 " + pwl(points)
 
 
 def ends(holds, start=START):
@@ -31,12 +31,6 @@ def ends(holds, start=START):
         total += hold
         result.append(total)
     return result
-
-
-def sine_carrier(frequency):
-    """Sine of amplitude v(amp) from 50 ohm into node tap."""
-    return (f"bsig src 0 v = v(amp)*sin({2 * math.pi * frequency:.10g}*time)\n"
-            f"rsrc src tap {SOURCE_OHMS}")
 
 
 def prbs7_bits(count, seed=0x7F):
@@ -50,8 +44,8 @@ def prbs7_bits(count, seed=0x7F):
     return bits
 
 
-def prbs7_carrier(rate, edge=80e-12):
-    """NRZ PRBS7 of amplitude v(amp) from 50 ohm into node tap, with finite edges."""
+def prbs7_pattern(rate, edge=80e-12):
+    """Repeating NRZ PRBS7 of plus and minus one on node bits, with finite edges."""
     period = 1.0 / rate
     values = [1.0 if bit else -1.0 for bit in prbs7_bits(127)]
     points = [(0.0, values[0])]
@@ -66,15 +60,29 @@ def prbs7_carrier(rate, edge=80e-12):
     if values[-1] != values[0]:
         points.append((end - edge, values[-1]))
     points.append((end, values[0]))
-    pwl = " ".join(f"{time:.7g} {value:.6g}" for time, value in points)
-    return (f"vbits bits 0 pwl({pwl}) r=0\n"
-            f"bsig src 0 v = v(amp)*v(bits)\n"
-            f"rsrc src tap {SOURCE_OHMS}")
+    return "vbits bits 0 " + pwl(points) + " r=0"
 
 
-def carrier(waveform, frequency):
-    if waveform == "sine":
-        return sine_carrier(frequency)
-    if waveform == "prbs7":
-        return prbs7_carrier(frequency)
-    raise ValueError(f"unknown waveform {waveform!r}")
+def range_steps(changes, edge=0.2e-9):
+    """PWL of the range pin from (time, range name) pairs, the first at time zero."""
+    level = {"H": "0", "L": "{vdd}"}
+    if not changes or changes[0][0] != 0:
+        raise ValueError("the range pin needs a level at time zero")
+    points = [(0.0, level[changes[0][1]])]
+    for (time, name), (_, previous) in zip(changes[1:], changes[:-1]):
+        if name != previous:
+            points.append((time, level[previous]))
+            points.append((time + edge, level[name]))
+    return "vrange range_l 0 " + pwl(points)
+
+
+def average_measures(prefix, vector, finish, window):
+    """Lines that average a vector over the window before each finish time."""
+    return "\n".join(f"meas tran {prefix}_{index} avg {vector} from={end - window:.6g} to={end:.6g}"
+                     for index, end in enumerate(finish))
+
+
+def sample_measures(names, times):
+    """Lines that read each (figure prefix, vector) pair at each time."""
+    return "\n".join(f"meas tran {prefix}_{index} find {vector} at={time:.6g}"
+                     for index, time in enumerate(times) for prefix, vector in names)

@@ -1,0 +1,14 @@
+* cin: input capacitance of the tap at 1 GHz
+vdd vdd 0 {vdd}
+xbias vdd 0 vb ntail quosam_bias
+xdet vdd 0 tap vb ntail det_out rep_out quosam_det
+xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
+cw_tap tap 0 20f
+vtap tap 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 1e9 1e9
+let cin = -imag(i(vtap))/(2*pi*1e9)*1e15
+echo "cin_ff = $&cin"
+.endc
+.end

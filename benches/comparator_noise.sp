@@ -1,0 +1,36 @@
+QUOSAM comparator 1 input-pair noise, integrated over the band, latch in precharge
+
+.param common = 0.9
+.param points = 40
+.param start = 1k
+.param stop = 5meg
+.csparam points = {points}
+.csparam start = {start}
+.csparam stop = {stop}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vclk clk 0 0
+vcm cm 0 {common}
+
+* COMPARATOR
+* The stages ahead of the latch are static, so .noise sees the path that the signal and reference
+* pairs share. ngspice has no periodic noise, so the clocked latch is left out.
+vin inp cm dc 0 ac 1
+xcmp vdd 0 clk inp cm cm cm q quosam_cmp
+
+.control
+set num_threads=1
+.include $ROOT/benches/probes.inc
+option sparse
+noise v(xcmp.$comparator_stage_p,xcmp.$comparator_stage_n) vin dec $&points $&start $&stop $&points
+setplot noise2
+let whole = inoise_total
+echo "whole = $&whole"
+foreach device $comparator_inputs
+  let pair = inoise_total.m.xcmp.{$device}.msky130_fd_pr__nfet_01v8
+  echo "pair_{$device} = $&pair"
+end
+.endc
+
+.end

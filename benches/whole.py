@@ -1,0 +1,225 @@
+import math
+import sys
+
+from quosam import (MeasurementError, crossing, nominal_thresholds, read_figures, windows)
+from quosam.bench import ROOT, Corner, emit
+from quosam.chain import RANGE_PAIRS, chain_staircase, step_for, tap_levels
+from quosam.stimulus import envelope, range_steps, sample_measures
+
+SINE = 200e6
+PRBS_RATE = 1.25e9
+TOP = 400.0
+STAIRCASE = [25.0 * 10 ** (step / 20) for step in range(24)] + [TOP]
+START = 0.525e-6
+HOLD = 1.0e-6
+LOGIC = "build/logic/quosam_logic.vvp"
+LOS_SAMPLES = 8
+
+
+# CHAIN STAIRCASES
+
+def pair_crossings(corner, waveform, frequency, taps):
+    """Amplitude where the chain output crosses each of the ten pairs, or None where it never does."""
+    outputs = chain_staircase(corner, f"staircase_{waveform}", STAIRCASE, frequency=frequency,
+                              waveform=waveform)
+    errors = 0
+    for index in range(1, len(outputs)):
+        if outputs[index] <= outputs[index - 1]:
+            print(f"{waveform}: output falls from {STAIRCASE[index - 1]:.1f} "
+                  f"to {STAIRCASE[index]:.1f} mV")
+            errors += 1
+    if errors:
+        return [None] * 10, errors
+    if min(outputs) <= 0:
+        raise MeasurementError(f"{waveform}: chain output not positive")
+    logs = [math.log(value) for value in outputs]
+    found = []
+    for pair, tap in enumerate(taps):
+        if outputs[0] < tap < outputs[-1]:
+            found.append(crossing(STAIRCASE, logs, math.log(tap)))
+        else:
+            found.append(None)
+    return found, errors
+
+
+def judge_ranges(waveform, found):
+    """Order and missing codes of both ranges from the interpolated thresholds."""
+    errors = 0
+    middles = {}
+    for range_name, pairs in RANGE_PAIRS.items():
+        thresholds = [found[pair] for pair in pairs]
+        missing = [j + 1 for j, value in enumerate(thresholds) if value is None]
+        if missing:
+            print(f"{waveform} range {range_name}: thresholds {missing} not reached "
+                  f"between {STAIRCASE[0]:.0f} and {STAIRCASE[-1]:.0f} mV")
+            errors += len(missing)
+            continue
+        text = ", ".join(f"{value:.1f}" for value in thresholds)
+        print(f"{waveform} range {range_name} thresholds (mV): {text}")
+        if thresholds[-1] >= TOP:
+            print(f"{waveform} range {range_name}: code 7 is missing below {TOP:.0f} mV")
+            errors += 1
+            continue
+        try:
+            middles[range_name] = windows(thresholds, top=TOP)
+        except MeasurementError as reason:
+            print(f"{waveform} range {range_name}: {reason}")
+            errors += 1
+    return middles, errors
+
+
+# WHOLE CIRCUIT
+
+def sequence(middles):
+    """Levels, range and expected code of each segment: range H up from code 0 to 400 mV, range L
+    down from 400 mV to code 0, then zero input for the loss-of-signal flag, one code-1 level and
+    one code-2 level."""
+    # Range L runs downward, so that no segment starts with a fall from 400 mV to code 0, a step
+    # far larger than the settling the specification sets.
+    plan = [(level, "H", code, HOLD) for code, level in enumerate(middles["H"])]
+    plan.append((TOP, "H", 7, HOLD))
+    plan.append((TOP, "L", 7, HOLD))
+    plan += [(level, "L", code, HOLD) for code, level in reversed(list(enumerate(middles["L"])))]
+    plan.append((0.0, "L", 0, 1.6e-6))
+    plan.append((middles["L"][1], "L", 1, HOLD))
+    plan.append((middles["L"][2], "L", 2, HOLD))
+    return plan
+
+
+def run_whole(corner, plan, name, deck, ramp_supply=False):
+    levels = [segment[0] for segment in plan]
+    holds = [segment[3] for segment in plan]
+    stop = START + sum(holds)
+    edges = [START + sum(holds[:index]) for index in range(len(holds))]
+    ranges = [(0.0, plan[0][1])]
+    ranges += [(edge, segment[1]) for edge, segment in zip(edges[1:], plan[1:])]
+    release = 1.2e-6 if ramp_supply else 150e-9
+    reads = [round(20e-9 + index * 100e-9, 12) for index in range(int((stop - 20e-9) / 100e-9) + 1)]
+    outputs = [("c0", "v(code0)"), ("c1", "v(code1)"), ("c2", "v(code2)"), ("l", "v(los)"),
+               ("v", "v(vdd)")]
+    data = {"stimulus.inc": envelope(levels, holds, start=START) + "\n" + range_steps(ranges),
+            "measures.inc": sample_measures(outputs, reads)}
+    parameters = {"frequency": f"{SINE:.6g}", "release": f"{release:.6g}",
+                  "step": step_for(SINE), "stop": f"{stop:.6g}"}
+    if ramp_supply:
+        parameters["supply_start"] = 0
+    log = corner.run_deck(name, deck, parameters, data)
+    names = [f"{kind}_{index}" for index in range(len(reads)) for kind, _ in outputs]
+    figures = read_figures(log, names)
+    samples = []
+    for index, time in enumerate(reads):
+        supply_now = figures[f"v_{index}"]
+        high = supply_now / 2
+        code = sum((1 << bit) * (figures[f"c{bit}_{index}"] > high) for bit in range(3))
+        samples.append((time, code, int(figures[f"l_{index}"] > high), supply_now))
+    return edges, samples, release
+
+
+def check_codes(plan, edges, samples):
+    """Codes at the last two reads of each segment against the expected code."""
+    wrong = 0
+    for segment, edge in zip(plan, edges):
+        level, range_name, expected, hold = segment
+        last = [sample for sample in samples if edge + hold - 200e-9 < sample[0] <= edge + hold]
+        seen = [sample[1] for sample in last]
+        if len(seen) != 2:
+            raise MeasurementError(f"segment at {edge * 1e6:.3f} us has {len(seen)} reads")
+        verdict = "ok" if all(code == expected for code in seen) else "WRONG"
+        print(f"range {range_name}, {level:6.1f} mV: code {seen[-1]}, expected {expected}, {verdict}")
+        if verdict != "ok":
+            wrong += 1
+    return wrong
+
+
+def check_los(samples, release):
+    """The flag against the specification, replayed on the codes the circuit gave."""
+    wrong = 0
+    flag, count = 1, 0
+    for time, code, los, _ in samples:
+        if time < release:
+            if los != 1 or code != 0:
+                print(f"{time * 1e6:.2f} us: in reset code {code} los {los}, expected 0 and 1")
+                wrong += 1
+            flag, count = 1, 0
+            continue
+        if code == 0:
+            count = min(count + 1, LOS_SAMPLES)
+            if count == LOS_SAMPLES:
+                flag = 1
+        else:
+            count = 0
+            if code >= 2:
+                flag = 0
+        if los != flag:
+            print(f"{time * 1e6:.2f} us: los {los} after code {code}, expected {flag}")
+            wrong += 1
+    return wrong
+
+
+def ramp_check(corner, middle):
+    """Supply ramp and reset with cell logic, at the middle of code 4 in range H."""
+    # The bias charges the tail gates and the coupling capacitors for about 5 us after the ramp.
+    plan = [(middle, "H", 4, 7.0e-6)]
+    edges, samples, release = run_whole(corner, plan, "ramp", "whole_cells.sp",
+                                        ramp_supply=True)
+    wrong = check_los([sample for sample in samples if sample[3] > 0.9 * corner.vdd], release)
+    final = [sample[1] for sample in samples[-3:]]
+    if any(code != 4 for code in final):
+        print(f"after the supply ramp the code ends at {final}, expected 4")
+        wrong += 1
+    return wrong
+
+
+def main():
+    corner = Corner()
+    # Icarus can hang rather than fail when the compiled logic is missing.
+    if not (ROOT / LOGIC).is_file():
+        raise MeasurementError(f"{LOGIC} is missing; run make logic")
+    typical = corner.name == "typical"
+    taps = tap_levels(corner, "taps")
+    function_errors = 0
+
+    # ORDER AND MISSING CODES, SINE AND PRBS7
+    found, errors = pair_crossings(corner, "sine", SINE, taps)
+    sine_middles, judged = judge_ranges("sine", found)
+    function_errors += errors + judged
+    # Range L code 7 is held to 380 mV, with the staircase top as a bound where it is not reached.
+    emit("code7_l_mv", found[9] if found[9] is not None else STAIRCASE[-1])
+    found, errors = pair_crossings(corner, "prbs7", PRBS_RATE, taps)
+    _, judged = judge_ranges("prbs7", found)
+    function_errors += errors + judged
+
+    # EVERY CODE THROUGH THE WHOLE CIRCUIT
+    # Typical is held to the nominal windows; other corners to the windows found above.
+    if typical:
+        middles = {name: windows(nominal_thresholds(name), top=TOP) for name in RANGE_PAIRS}
+    elif len(sine_middles) == 2:
+        middles = sine_middles
+    else:
+        middles = None
+    if middles is None:
+        print("whole circuit not run: the sine staircase found no windows")
+        code_errors = None
+        function_errors += 1
+    else:
+        plan = sequence(middles)
+        edges, samples, release = run_whole(corner, plan, "codes", "whole_cosim.sp")
+        code_errors = check_codes(plan, edges, samples)
+        function_errors += check_los(samples, release)
+        if not typical:
+            function_errors += code_errors
+        function_errors += ramp_check(corner, middles["H"][4])
+
+    if typical:
+        if code_errors is None:
+            raise MeasurementError("no codes measured")
+        emit("code_errors", code_errors)
+    emit("function_errors", function_errors)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as reason:
+        print(f"whole: {reason}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and the first cut
+was reviewed again after it had been simulated. Each row below is a failing case that a review
+showed, the fix taken into the design, and the test or run that covers it. C-1 to C-4 come from
+a second reading of the plan. Where the cover is not built or not met yet, the row says so and
+the item stands in ``signoff/pending``.
+
+Figures are from the schematic, at the typical corner unless the row names another. No block is
+drawn yet, so no figure here comes from an extracted netlist, and none from the model, which is
+not built yet. FIGURE_SOURCE
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-1
+     - One reference node for all seven comparators: a comparator balances its signal pair
+       against a reference pair at another common mode and fires up to 3.8 dB low.
+     - high
+     - Ladder string centred on the preamplifier common mode, pair k at plus and minus half
+       its level, and a window that switches both taps of a pair. The top resistor is trimmed
+       so that the centre sits within 0.4 mV of the common mode at typical.
+     - thresholds bench, row thresholds_decisions: every comparator's decision at 1 dB either
+       side of each threshold. Centre offset at the corners in
+       ``doc/failures/ladder-centre.md``.
+   * - DR-2
+     - No lever on temperature: the code-1 threshold lands 3.2 dB low cold and 2.2 dB high hot.
+     - high
+     - Degenerated preamplifier whose gain is a resistor ratio, and one tail and ladder branch
+       with one diode drop over RB, whose current falls with temperature while the detector's
+       idle current rises.
+     - ``make dr2`` (``runs/dr2/table.md``), tt at 1.8 V: code 1 moves -0.89 and +0.82 dB at -40
+       and 85 C with the taps held, -0.70 and +0.68 dB with the branch. Rows code1_h_error and
+       code1_l_error at every corner.
+   * - DR-3
+     - A diode stack across vdd sets every current, which then spans 70 times over the corners.
+     - high
+     - The stacks are fed through res_high_po: the level branch sets the detector's idle
+       current and vb, and a separate branch with one diode drop over RB feeds the tails, the
+       ladder and the followers. The detector's filter is R-Cd after its follower.
+     - Levels at typical and slow_cold in ``doc/quosam_det.md``. The crossings runs outside the
+       locked corners are not run yet.
+   * - DR-4
+     - The detector current at 400 mV breaks the supply row, and a plain current cap flattens
+       the law.
+     - high
+     - Rs with a bypass capacitor turns the law from square to nearly linear, and the
+       second inverter is starved by the signal, so its output is bounded by I4 RL2.
+     - supply row, whole-circuit current at 400 mV; function row, the output rises to 400 mV
+       with sine and PRBS7.
+   * - DR-5
+     - The whole bench with cell logic takes 23 minutes a corner.
+     - high
+     - The long staircase runs the RTL through d_cosim. Cell logic is used in the settle and
+       supply benches and in the supply-ramp segment of the whole bench.
+     - CPU table in the README, measured per bench.
+   * - DR-6
+     - PRBS7 missing codes cannot be judged from one segment.
+     - high
+     - The whole bench interpolates the fourteen thresholds of both ranges from chain
+       staircases with a 200 MHz sine and with PRBS7, and judges order and missing codes from
+       them. Only the sine windows are then applied to the whole circuit.
+     - whole bench, row function.
+   * - DR-7
+     - The settle step can land on a threshold, and a second rectifying inverter makes the
+       thresholds frequency dependent.
+     - medium
+     - The settle bench finds this corner's code-4 window with a 200 MHz staircase and steps
+       to its geometric middle. C1 keeps the RF off the second inverter, and the source bypass
+       keeps the law flat.
+     - settle row at every corner; flatness stretch row at typical.
+   * - DR-8
+     - A StrongARM has no static state that holds its offset.
+     - medium
+     - Each mismatch sample runs comparator 1 alone with a slow ramp of plus and minus 15 mV
+       over 64 clocks and reads the offset at the first flip.
+     - offsets bench, which prints the comparator's offset and share beside the threshold.
+   * - DR-9
+     - The first cut's detector had no CMOS inverter.
+     - high
+     - Detector and replica are two cascaded CMOS inverters each. The first inverter's NMOS
+       rectifies at the edge of turn-on, and its PMOS is a switch gated by the same input. The
+       second inverter's NMOS idles at its edge over Rs2, and its PMOS is a switch in series
+       with RL2. A follower comes after it.
+     - ``build/netlist/quosam_det.spice`` (M1 to M5 and their replicas); the thresholds and
+       whole benches run on it.
+   * - DR-10
+     - Range L lost its top codes at both extreme corners, because a PMOS threshold set the
+       large-signal law and the preamplifier left saturation before pair 9.
+     - high
+     - No device threshold sets the law above the knee: Rs against RL1 and RL2, and the
+       second inverter's limit I4 RL2. The preamplifier's gain is cut to what its input window
+       holds at slow_cold.
+     - Own row code7_l at every corner; staircases at slow_cold and fast_hot in
+       ``doc/quosam_det.md`` (pair 9 crossed at 312 and 355 mV).
+   * - DR-11
+     - The first cut's preamplifier output settled with a 0.8 us time constant at slow_cold.
+     - high
+     - See DR-14.
+     - settle row at every corner; node step at slow_cold in ``doc/quosam_det.md``.
+   * - DR-12
+     - The first inverter's output swing did not fit the supply.
+     - high
+     - The first inverter's load is RL1 over a level-shift diode, so only I1 RL1 carries the
+       signal while the diode sets the level. d1 moves 12.5 mV at 40 mV and 435 mV at 400 mV at
+       slow_cold, with the rectifier still 0.11 V from triode.
+     - Levels at 40 and 400 mV at slow_cold in ``doc/quosam_det.md``; function row.
+   * - DR-13
+     - A pinned idle drop undoes the temperature correction.
+     - high
+     - The level branch sets I1 = (vdd - 2 Vgs) / (RL1 + Rs2), which rises with temperature
+       like the first cut's idle current, and RL1 is fixed.
+     - ``make dr2``; code1_h_error, code1_l_error and code7_l at every corner.
+   * - DR-14
+     - Output filters charged through the stage's load.
+     - high
+     - The detector's R-Cd is after its follower, and the preamplifier's pole is its 75k load
+       against the comparator gates.
+     - Node step at slow_cold in ``doc/quosam_det.md`` (preamplifier output at 63 % after
+       about 0.3 us); settle row.
+   * - DR-15
+     - The preamplifier's window at slow_cold limits its gain, so the sigma budget did not
+       follow.
+     - medium
+     - The detector gives about 9 mV at code 1 at typical, not the 15 mV the review asked for,
+       because the law spans 31 times up to pair 9 and the second inverter's range is 0.47 V at
+       slow_cold. Followers and preamplifier inputs are 160 and 400 um2, and the preamplifier's
+       tails match to 0.1 %.
+     - offsets bench, row code1_h_sigma with each block's share: not met, 1.03 dB at 27 C
+       (``runs/attempts/code1_h_sigma.md``).
+   * - DR-16
+     - Three gate drops in one chain of levels do not fit at slow_cold.
+     - high
+     - Each chain holds two low-Vt drops (the level diode and the second inverter's NMOS) and
+       resistors. The coupling was chosen from operating points at slow_cold after the mirror
+       coupling failed on mismatch.
+     - Levels at slow_cold in ``doc/quosam_det.md``; ``doc/failures/mirror-coupling.md``.
+   * - C-1
+     - The detector's gain rested on a PMOS load that nothing tracks over supply and process.
+     - high
+     - Both inverters' PMOS devices are switches; the gain is RL1 over Rs for the first
+       stage and RL2 over Rs2 for the second.
+     - thresholds bench at every corner.
+   * - C-2
+     - Range L can lose code 7 below 400 mV at a corner where code 1 meets its limit.
+     - high
+     - The whole bench prints range L's code-7 threshold from the sine staircase, and an own
+       row holds it to 380 mV at every corner.
+     - Own row code7_l.
+   * - C-3
+     - The threshold rows measured where the chain output crosses the taps, not where the
+       comparators decide.
+     - high
+     - Levels at 1 dB either side of every nominal threshold at typical and 2.5 dB either side
+       of code 1 at every corner. A wrong decision fails the own row, and the error figure is
+       the larger of the interpolated error and the error the decisions prove.
+     - Own row thresholds_decisions.
+   * - C-4
+     - The exact-code row used windows found by the circuit, so misplaced codes passed.
+     - high
+     - At typical the whole circuit is driven at the geometric middle of each nominal window.
+       Windows found by the bench are used only at the other corners.
+     - Row codes_typical.

@@ -1,0 +1,3 @@
+.param bottom = 1k
+v1 a 0 1
+.end
