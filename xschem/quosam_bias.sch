@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 -20 0 0 {name=l_M3_G lab=y}
 C {lab_pin.sym} 20 10 0 1 {name=l_M3_S lab=s4}
 C {lab_pin.sym} 20 -20 0 1 {name=l_M3_B lab=s4}
 T {second-inverter NMOS copy, y is where d1 idles} 60 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R2 W=0.69 L=651 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R2 W=1.41 L=1344.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l_R2_P lab=s4}
 C {lab_pin.sym} 0 150 0 1 {name=l_R2_M lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l_R2_B lab=vss}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=y}
 C {lab_pin.sym} 720 -410 0 1 {name=l_M4_S lab=s4m}
 C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=s4m}
 T {takes the level current} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=0.69 L=651 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R3 W=1.41 L=1344.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l_R3_P lab=s4m}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R3_M lab=vss}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R3_B lab=vss}

@@ -65,22 +65,22 @@ C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=d1}
 C {lab_pin.sym} 720 -410 0 1 {name=l_M4_D lab=p3}
 C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=vdd}
 T {inverter PMOS, W/L 57 so it stays a switch at 0.65 V of gate drive at slow_cold} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=0.69 L=341 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=1.41 L=704.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l_R4_P lab=p3}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R4_M lab=d2}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R4_B lab=vss}
-T {RL2 162k, range I4 RL2 near 0.5 V at slow_cold, low impedance for noise} 760 -310 0 0 0.2 0.2 {}
+T {RL2 162k, 990 um2 because d2 idles I4 RL2 below vdd against a 10 mV signal, range I4 RL2 near 0.5 V at slow_cold, low impedance for noise} 760 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 1 {name=l_M5_D lab=d2}
 C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=d1}
 C {lab_pin.sym} 720 -130 0 1 {name=l_M5_S lab=s4}
 C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=s4}
 T {edge device, two level-branch copies, starved by the signal, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=0.69 L=325.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=1.41 L=671.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -50 0 1 {name=l_R5_P lab=s4}
 C {lab_pin.sym} 700 10 0 1 {name=l_R5_M lab=vss}
 C {lab_pin.sym} 680 -20 0 0 {name=l_R5_B lab=vss}
-T {Rs2 155k, half the copy in the bias, gain RL2 over Rs2, idle current set by resistors} 760 -30 0 0 0.2 0.2 {}
+T {Rs2 155k, 950 um2, half the copy in the bias, gain RL2 over Rs2, idle current set by resistors} 760 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 120 0 0 {name=M6 L=2 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l_M6_D lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
@@ -93,11 +93,11 @@ C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}
 C {lab_pin.sym} 720 290 0 1 {name=l_M7_S lab=sk}
 C {lab_pin.sym} 720 260 0 1 {name=l_M7_B lab=vss}
 T {follower sink, 3 ntail units, current for the follower noise} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R6 W=0.35 L=26.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R6 W=1.41 L=115.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 370 0 1 {name=l_R6_P lab=sk}
 C {lab_pin.sym} 700 430 0 1 {name=l_R6_M lab=vss}
 C {lab_pin.sym} 680 400 0 0 {name=l_R6_B lab=vss}
-T {27k, degeneration as in the ntail unit} 760 390 0 0 0.2 0.2 {}
+T {27k, wide so the two sinks match, degeneration as in the ntail unit} 760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 540 0 0 {name=R7 W=0.35 L=59.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 510 0 1 {name=l_R7_P lab=fs}
 C {lab_pin.sym} 700 570 0 1 {name=l_R7_M lab=det_out}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 2120 -470 0 1 {name=l_M4r_S lab=vdd}
 C {lab_pin.sym} 2080 -440 0 0 {name=l_M4r_G lab=d1r}
 C {lab_pin.sym} 2120 -410 0 1 {name=l_M4r_D lab=p3r}
 C {lab_pin.sym} 2120 -440 0 1 {name=l_M4r_B lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=0.69 L=341 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=1.41 L=704.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -330 0 1 {name=l_R4r_P lab=p3r}
 C {lab_pin.sym} 2100 -270 0 1 {name=l_R4r_M lab=d2r}
 C {lab_pin.sym} 2080 -300 0 0 {name=l_R4r_B lab=vss}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2120 -190 0 1 {name=l_M5r_D lab=d2r}
 C {lab_pin.sym} 2080 -160 0 0 {name=l_M5r_G lab=d1r}
 C {lab_pin.sym} 2120 -130 0 1 {name=l_M5r_S lab=s4r}
 C {lab_pin.sym} 2120 -160 0 1 {name=l_M5r_B lab=s4r}
-C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=0.69 L=325.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=1.41 L=671.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -50 0 1 {name=l_R5r_P lab=s4r}
 C {lab_pin.sym} 2100 10 0 1 {name=l_R5r_M lab=vss}
 C {lab_pin.sym} 2080 -20 0 0 {name=l_R5r_B lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2120 230 0 1 {name=l_M7r_D lab=fsr}
 C {lab_pin.sym} 2080 260 0 0 {name=l_M7r_G lab=ntail}
 C {lab_pin.sym} 2120 290 0 1 {name=l_M7r_S lab=skr}
 C {lab_pin.sym} 2120 260 0 1 {name=l_M7r_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R6r W=0.35 L=26.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R6r W=1.41 L=115.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 370 0 1 {name=l_R6r_P lab=skr}
 C {lab_pin.sym} 2100 430 0 1 {name=l_R6r_M lab=vss}
 C {lab_pin.sym} 2080 400 0 0 {name=l_R6r_B lab=vss}
