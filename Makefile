@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlist test signoff check bench whole records dr2 design clean
 
-all: netlist logic
+all: netlist logic $(VENV)/bin/python
 
 include mk/logic.mk
 
@@ -22,11 +22,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@
 
 # TESTS
-$(VENV)/bin/pytest:
+# The benches run in this environment too, so it holds every package the project imports.
+$(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest numpy
 
-test: $(VENV)/bin/pytest
+test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q
 
 # SIGN-OFF
@@ -50,7 +51,7 @@ records: dr2 design
 dr2: all
 	signoff sim benches/records.toml dr2 --corner typical --at temp=-40,27,85
 	@mkdir -p runs/dr2
-	python3 -m benches.dr2 build/signoff/quosam_records.sim.dr2/spec/dr2/typical_temp_*/command.log \
+	$(VENV)/bin/python -m benches.dr2 build/signoff/quosam_records.sim.dr2/spec/dr2/typical_temp_*/command.log \
 	  > runs/dr2/table.md
 
 # Operating points, staircases and a step, kept in runs/design/ for the detector's design note.

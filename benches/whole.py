@@ -9,7 +9,8 @@ from quosam.stimulus import envelope, range_steps, sample_measures
 SINE = 200e6
 PRBS_RATE = 1.25e9
 TOP = 400.0
-STAIRCASE = [25.0 * 10 ** (step / 20) for step in range(24)] + [TOP]
+# From 15.8 mV, so that a PRBS7 code-1 threshold 3 dB under the sine one is still crossed at slow_cold.
+STAIRCASE = [25.0 * 10 ** ((step - 4) / 20) for step in range(28)] + [TOP]
 START = 0.525e-6
 HOLD = 1.0e-6
 LOGIC = "build/logic/quosam_logic.vvp"

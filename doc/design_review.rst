@@ -9,7 +9,8 @@ the item stands in ``signoff/pending``.
 
 Figures are from the schematic, at the typical corner unless the row names another. No block is
 drawn yet, so no figure here comes from an extracted netlist, and none from the model, which is
-not built yet. FIGURE_SOURCE
+not built yet. A row's figure that names no run comes from the
+sign-off run whose table is kept in ``runs/signoff/table.md``.
 
 .. list-table::
    :header-rows: 1

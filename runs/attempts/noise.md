@@ -7,6 +7,8 @@ The row is the input-referred noise at the range H code-1 threshold, 1 kHz to 5 
 | 1 | two-inverter detector at 1 uA a stage, RL2 650k, Rs2 620k | `signoff sim signoff/quosam.toml noise --corner typical` | 866 uV | 495 uV, whole continuous path | 1.051 | 0.949 mV |
 | 2 | first stage at 2 uA and second at 2.8 uA a side (RL1 200k, Rs 100k, RL2 162k, Rs2 155k), followers at 3.5 uA, replica output filtered to 0.5 MHz | same | 507 uV | 445 uV, the four input devices | 0.966 | 0.699 mV |
 
+The whole sign-off run of attempt 2's design (`runs/signoff/table.md`) gave 0.70, 0.52 and 0.91 mV rms at typical, slow_cold and fast_hot.
+
 In attempt 2 the comparator's figure counts only its signal and reference input pairs, as the specification's row names them. Its whole continuous path gives 489 uV.
 
 ## What limits it
