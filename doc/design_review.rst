@@ -100,7 +100,7 @@ sign-off run whose table is kept in ``runs/signoff/table.md``.
        second inverter's limit I4 RL2. The preamplifier's gain is cut to what its input window
        holds at slow_cold.
      - Own row code7_l at every corner; staircases at slow_cold and fast_hot in
-       ``doc/quosam_det.md`` (pair 9 crossed at 312 and 355 mV).
+       ``doc/quosam_det.md`` (pair 9 crossed at 297 and 341 mV).
    * - DR-11
      - The first cut's preamplifier output settled with a 0.8 us time constant at slow_cold.
      - high
@@ -110,8 +110,8 @@ sign-off run whose table is kept in ``runs/signoff/table.md``.
      - The first inverter's output swing did not fit the supply.
      - high
      - The first inverter's load is RL1 over a level-shift diode, so only I1 RL1 carries the
-       signal while the diode sets the level. d1 moves 12.5 mV at 40 mV and 435 mV at 400 mV at
-       slow_cold, with the rectifier still 0.11 V from triode.
+       signal while the diode sets the level. d1 moves 11.8 mV at 40 mV and 427 mV at 400 mV at
+       slow_cold, with 0.12 V still across the rectifier.
      - Levels at 40 and 400 mV at slow_cold in ``doc/quosam_det.md``; function row.
    * - DR-13
      - A pinned idle drop undoes the temperature correction.

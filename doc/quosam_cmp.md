@@ -165,7 +165,7 @@ Stages 1 and 2 are static, so ngspice's .noise applies to them directly. With cl
 | input-referred, 1 kHz to 5 MHz (uV rms) | 436 | 395 | 467 |
 | output noise over the DC gain, 1 kHz to 1 GHz (uV rms) | 354 | 288 | 427 |
 
-These figures hold the device noise only, because res_high_po is noiseless in this kit's ngspice model. By hand the stage-1 loads add about 63 nV per root Hz, or about 120 uV rms over the stage-1 bandwidth. The noise bench builds a static copy of the input pairs of the earlier cell (clocked tail, drains held by resistors), which does not describe this cell. One run of it with this cell, before the last preamplifier change, reported 1.28 mV rms for the comparator.
+The table above was made before the noise bench checked that res_high_po makes thermal noise in .noise, which it does in this kit (the bench's resistor check passes at every corner). The noise bench now runs this cell with clk low at the preamplifier's common mode and counts its four input devices, the signal pair and the reference pair, as the specification's row names them. At typical in the sign-off run of `runs/signoff/table.md` they give 445 uV rms at the input over 1 kHz to 5 MHz, about 220 uV each, and the whole continuous path 489 uV. This is a large part of the noise row's miss (`runs/attempts/noise.md`).
 
 ## Supply current
 
@@ -175,6 +175,6 @@ In the bench at vcm = vdd - 0.4 V the cell draws 4.38 uA at typical, and 4.07 uA
 
 - Mismatch at slow_cold and fast_hot, and at a large level.
 - The crossings outside the locked corners (fast and hot at 1.62 V, passives against transistors).
-- The thresholds, whole and offsets benches with this cell, and the settle bench at slow_cold and fast_hot.
-- Resistor noise in .noise, which the kit model leaves out.
 - Layout and extraction. The cell is a schematic with estimated wire loads, and the large stage-1 loads (2 x 830 um2) and the input devices need a common-centroid placement that is not drawn.
+
+The front results above were made with an earlier preamplifier, ladder and bias. With the present chain the thresholds bench finds no wrong decision at any corner, and the offsets bench gives this cell's offset a sigma of 2.06 mV over its 30 samples at typical and 27 C (the sign-off run of `runs/signoff/table.md`; the per-sample figures are in its run logs, which are not kept).

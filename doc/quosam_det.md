@@ -4,7 +4,7 @@
 
 The detector and the replica are each two cascaded CMOS inverters. In the first inverter the NMOS rectifier M1 sits at the edge of turn-on, with its gate AC-coupled to the tap through Cc and held at vb through Rg. Its PMOS M2 shares the gate, is strongly on and feeds the load: RL1 in series with the NMOS diode M3, which only shifts the level. The second inverter takes d1 on both gates. Its NMOS M5 idles at the edge of turn-on over Rs2, and its PMOS M4 is a switch in series with RL2. The second stage is current-starved: a larger amplitude pulls d1 down, M5 carries less, and d2 rises toward vdd. A source follower with its body on its source moves d2 down to the preamplifier's input range and drives the R-Cd filter.
 
-The replica is the same circuit with Cc tied to vss, drawn beside the detector so that the two can later share a common-centroid row.
+The replica is the same circuit with Cc tied to vss, drawn beside the detector so that the two can later share a common-centroid row. Only its output filter differs: 150k and 2 pF instead of 60k and 0.29 pF. The replica carries no signal, so its noise can be filtered to 0.5 MHz without slowing the chain.
 
 We coupled the inverters in voltage, the second of the two ways that the review allows (the first inverter's idle drop tracks the second inverter's gate-source voltage through the bias). The mirror coupling was tried first and failed on mismatch (see `failures/mirror-coupling.md`). The level branch of the bias holds copies of M2, RL1, M3, M5 and Rs2 in one string from vdd to vss, so its current is (vdd - V_M2 - Vgs_M3 - Vgs_M5) / (RL1 + Rs2). A copy of that current feeds the rectifier's bias diode. The rectifier then idles at the branch current, and d1 sits where M5 carries the same current. That current rises with supply and temperature, like the first cut's idle current, and it is what cancels most of the rise of the rectified fraction at cold (DR-13).
 
@@ -50,11 +50,17 @@ One 200 MHz step from zero to 113 mV and back at slow_cold, with the whole front
 | detector output (after R-Cd) | 164 ns | 589 ns | 189 ns | 614 ns |
 | preamplifier output | 259 ns | 704 ns | 284 ns | 729 ns |
 
-The chain reaches 63 % in under 0.3 us at slow_cold (DR-11, DR-14), but the last few percent take longer. d1 itself gets to 63 % in 19 ns and then creeps for about 0.35 us, which matches the rectified gate charge leaking through Rg (Cc Rg is 0.14 us, see `failures/gate-charge-tail.md`). The preamplifier's pole is its 75k load against the seven comparators' gates.
+The chain reaches 63 % in under 0.3 us at slow_cold (DR-11, DR-14), but the last few percent take longer. d1 itself gets to 63 % in 19 ns and then creeps for about 0.35 us. We have not traced that tail yet; the rectified gate charge leaking through Rg (Cc Rg is 0.14 us, see `failures/gate-charge-tail.md`) is one candidate. The preamplifier's pole is its 75k load against the seven comparators' gates.
+
+## Bias
+
+The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives vb behind a 2 pF MIM. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
+
+The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold, and vb reached 0.69 V (0.72 V) at 3.2 and 3.7 us (design runs of the front, not kept). The whole bench holds its supply-ramp segment for 7 us.
 
 ## Preamplifier
 
-The preamplifier is an NMOS pair with its bodies on their sources, two tails of eight ntail units each and Rdeg between the sources, loaded by 75k to vdd. Its gain is 2 RL / (Rdeg + 2/gm), near 2.2, and its steering limit 2 It RL about 1.4 V at typical. The gain is the most the input window allows at slow_cold: the detector output idles at 0.70 V there and rises with the signal, so the input device that takes the current has its gate rising while its drain falls (`failures/preamp-window.md`). A mismatch between the tails appears at the input as dI Rdeg/2, so the tails are W/L 96/12 over 760 um2 resistors.
+The preamplifier is an NMOS pair with its bodies on their sources, two tails of eight ntail units each and Rdeg between the sources, loaded by 75k to vdd. Its gain is 2 RL / (Rdeg + 2/gm), near 2.2, and its steering limit 2 It RL about 1.4 V at typical. The gain is the most the input window allows at slow_cold: the detector output idles at 0.68 V there and rises with the signal, so the input device that takes the current has its gate rising while its drain falls (`failures/preamp-window.md`). A mismatch between the tails appears at the input as dI Rdeg/2, so the tails are W/L 96/12 over 760 um2 resistors.
 
 ## Mismatch
 

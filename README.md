@@ -1,0 +1,83 @@
+# QUOSAM
+
+QUOSAM is a signal-amplitude monitor IP for the receive path of an optical-link chip on SKY130. It taps an intermediate stage of the limiting amplifier and reports a 3-bit strength code and a loss-of-signal flag. Its lowest threshold is 40 mV peak, held to a 1 dB mismatch sigma with no trim. The range pin moves all seven thresholds 6 dB up, from 40 to 159 mV peak (range H) to 80 to 318 mV peak (range L).
+
+The tap is AC-coupled into a pair of cascaded CMOS inverters biased at the edge of turn-on. The first inverter's NMOS rectifies, so its average output moves with the square of a small amplitude and nearly linearly above about 100 mV. The second inverter amplifies that average through a resistor ratio. An identical pair with no signal is the reference. A degenerated, resistor-loaded preamplifier amplifies the difference, and seven four-input comparators with StrongARM latches hold it against tap pairs of a res_high_po ladder. Logic bubble-corrects the thermometer code, counts it and filters the loss-of-signal flag.
+
+```
+        first inverter                         second inverter
+tap ─┤├─ g ─► M1 NMOS at its edge, Rs ∥ Cs  ─ d1 ─► M5 NMOS at its edge over Rs2  ─ d2 ─ SF ─ R-Cd ─ det_out ─►┌────────┐─ pre_p ─►┌─────────────┐
+   Cc  │ Rg   M2 PMOS switch, RL1, level diode  C1   M4 PMOS switch, RL2                                          │preamp  │          │7 comparators│─► logic ─► code[2:0]
+       vb                                                                                                      │Rdeg, RL│─ pre_n ─►│four inputs, │     (bubble,  ─► los
+vss ─┤├─ gr ─► the same pair, no signal ─────────────────────────────────────── SF ─ R-Cd, slow ─ rep_out ─►└────────┘          │StrongARM    │◄─ clk  LOS)
+                                                                                                        refp, refn[6:0] ─►└─────────────┘
+bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, one Vgs over RB ─ ntail;  ladder, ten pairs about the preamplifier common mode ◄─ range_l
+```
+
+## Results
+
+Every figure is from the schematic: xschem netlists with the kit's junction areas and estimated wire loads, simulated by `signoff run signoff/quosam.toml` as `make check` runs it on a clean clone (its table is kept in `runs/signoff/table.md`). No block is drawn or extracted yet, and no figure comes from the model, which is not built yet. A dash is a corner at which the specification does not hold the row.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.01 dB | 1.53 dB | 1.03 dB | met (schematic; the limit is judged extracted) |
+| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.01 dB | 1.38 dB | 0.97 dB | met (schematic; the limit is judged extracted) |
+| thresholds_h_error, worst of seven, range H | 1 dB | 0.02 dB | - | - | met |
+| thresholds_l_error, worst of seven, range L | 1 dB | 0.03 dB | - | - | met |
+| code1_h_sigma, 30 samples at 27 and 85 C | 1 dB | 1.03 and 1.04 dB | - | - | not met, pending |
+| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.70 mV | 0.52 mV | 0.91 mV | not met, pending |
+| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.60 us | 0.70 us | 0.60 us | met |
+| cin at 1 GHz | 250 fF | 236 fF | 241 fF | 232 fF | met (schematic; the limit is judged extracted) |
+| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 82.9 uA | - | - | met |
+| codes_typical, code at each nominal window middle | 0 | 0 | - | - | met |
+| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 0 | 0 | met |
+| model_agreement | 0.5 dB | not built | | | pending |
+| logic_bench, logic_reset, flow rows | | not built | | | pending |
+| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 | met |
+| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 316.5 mV | 290.4 mV | 341.5 mV | met |
+| flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.05 dB | - | - | met |
+| noise_stretch (stretch) | 0.25 mV rms | 0.70 mV | 0.52 mV | 0.91 mV | not met, gates nothing |
+
+At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md` and the logic in `doc/quosam_logic.md`.
+
+## Set-up and the two commands
+
+The project needs the machine's EDA tools (ngspice, xschem, Yosys with read_slang, Icarus Verilog), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make whole` | builds the netlists and the logic from source and runs the whole-circuit bench at typical, printing the code read at each level, the thresholds found and the error counts |
+| `make check` | the test command: builds, runs the pytest suite, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make` creates `build/venv` with the Python packages that the benches and tests import. `.ci/run` installs what else is missing from Debian's packages, runs `make clean` and then `make check`, and passes with an empty HOME. While designing, `make bench BENCH=thresholds CORNER=typical` runs one bench at one corner. `make dr2` records the detector and bias over temperature in `runs/dr2/`, and `make design` the operating points, staircases and step in `runs/design/` that the detector's note uses.
+
+## CPU time per bench
+
+Time of one run of each bench, read from the file times of the sign-off run above. Eight runs shared eight cores, and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples. No planted fault exists yet, so none is counted.
+
+| Bench | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
+|---|---|---|---|---|---|
+| thresholds | 9.9 min | 3.6 min | 3.5 min | 3 | 17.0 min |
+| offsets | 25 s a sample | - | - | 60 | 25.2 min |
+| noise | 0.2 min | 0.2 min | 0.2 min | 3 | 0.5 min |
+| settle | 1.9 min | 1.9 min | 1.8 min | 3 | 5.5 min |
+| cin | under 5 s | under 5 s | under 5 s | 3 | 0.1 min |
+| supply | 6.1 min | - | - | 1 | 6.1 min |
+| whole | 11.2 min | 11.7 min | 11.6 min | 3 | 34.5 min |
+| flatness | 2.3 min | - | - | 1 | 2.3 min |
+
+A whole sign-off run takes about 91 minutes of runs, 18 minutes on eight cores. The whole bench is the longest single run, near 12 of its 15 minutes: about 5 minutes are the codes run with the RTL through d_cosim, 4 minutes the supply ramp with cell logic and 2 minutes the PRBS7 staircase.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: quosam_det, quosam_bias, quosam_preamp, quosam_ladder, quosam_cmp, with symbols |
+| spice/ | levels above: quosam_front (analog chain), quosam (chain and logic), the d_cosim wrapper of the logic |
+| rtl/ | the logic in SystemVerilog |
+| benches/ | the sign-off benches and the records configuration. Every circuit is an ngspice deck here, with its parameter defaults, and a command bench runs decks with changed parameters and with the stimulus and measure lines that it writes beside them. `probes.inc` names the inner nodes and devices that benches read |
+| quosam/ | measurement code: ngspice readers, threshold finder, noise referral, offset shares, the deck runner and stimulus data |
+| tests/ | pytest suite, with the inputs it writes in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, block notes (detector, bias and preamplifier; comparator; logic), and one note per design failure in doc/failures/ |
+| runs/ | records of runs: DR-2 over temperature, design records, attempts on rows not met |
