@@ -7,9 +7,9 @@ CORNER ?= typical
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist test signoff check bench whole records dr2 design clean
+.PHONY: all netlist layout test signoff check bench whole records dr2 design crossings clean
 
-all: netlist logic $(VENV)/bin/python
+all: netlist logic layout $(VENV)/bin/python
 
 include mk/logic.mk
 
@@ -20,6 +20,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@
+
+# LAYOUTS
+# Each script draws its block from nothing with the kit's device generators.
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
 # TESTS
 # The benches run in this environment too, so it holds every package the project imports.
@@ -68,6 +81,16 @@ design: all
 	done
 	echo "# signoff sim benches/records.toml node_step --corner slow_cold" > runs/design/node_step_slow_cold.txt
 	signoff sim benches/records.toml node_step --corner slow_cold | grep '^node_step' | sed 's/, /\n    /g' >> runs/design/node_step_slow_cold.txt
+
+# Each block's shortest bench and the short rows at the crossings outside the locked corners, failures too.
+CROSSING_BENCHES := levels ladder comparator cin noise settle thresholds
+
+crossings: all
+	@mkdir -p runs/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "# signoff sim benches/crossings.toml $$bench" > runs/crossings/$$bench.txt; \
+	  signoff sim benches/crossings.toml $$bench >> runs/crossings/$$bench.txt 2>&1 || echo "exit $$?" >> runs/crossings/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

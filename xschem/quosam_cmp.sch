@@ -30,7 +30,7 @@ N -1000 -180 -1060 -180 {lab=q}
 C {lab_pin.sym} -1060 -180 0 0 {name=l8 sig_type=std_logic lab=q}
 T {STAGE 1, FOUR-INPUT TRANSCONDUCTOR} -700 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -560 0 0 {name=M_INP
-W=1.2
+W=2.4
 L=20
 nf=1
 mult=1
@@ -51,9 +51,9 @@ N -620 -560 -660 -560 {lab=inp}
 C {lab_pin.sym} -660 -560 0 0 {name=l11 sig_type=std_logic lab=inp}
 N -580 -560 -540 -560 {lab=vss}
 C {lab_pin.sym} -540 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {24 um2 for the offset, L=20 for a 0.3 V overdrive at 0.7 uA} -520 -540 0 0 0.2 0.2 {}
+T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} -520 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -560 0 0 {name=M_REFN
-W=1.2
+W=2.4
 L=20
 nf=1
 mult=1
@@ -74,9 +74,9 @@ N -200 -560 -240 -560 {lab=refn}
 C {lab_pin.sym} -240 -560 0 0 {name=l15 sig_type=std_logic lab=refn}
 N -160 -560 -120 -560 {lab=vss}
 C {lab_pin.sym} -120 -560 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {24 um2 for the offset, L=20 for a 0.3 V overdrive at 0.7 uA} -100 -540 0 0 0.2 0.2 {}
+T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} -100 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -560 0 0 {name=M_INN
-W=1.2
+W=2.4
 L=20
 nf=1
 mult=1
@@ -97,9 +97,9 @@ N 220 -560 180 -560 {lab=inn}
 C {lab_pin.sym} 180 -560 0 0 {name=l19 sig_type=std_logic lab=inn}
 N 260 -560 300 -560 {lab=vss}
 C {lab_pin.sym} 300 -560 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {24 um2 for the offset, L=20 for a 0.3 V overdrive at 0.7 uA} 320 -540 0 0 0.2 0.2 {}
+T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} 320 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -560 0 0 {name=M_REFP
-W=1.2
+W=2.4
 L=20
 nf=1
 mult=1
@@ -120,7 +120,7 @@ N 640 -560 600 -560 {lab=refp}
 C {lab_pin.sym} 600 -560 0 0 {name=l23 sig_type=std_logic lab=refp}
 N 680 -560 720 -560 {lab=vss}
 C {lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {24 um2 for the offset, L=20 for a 0.3 V overdrive at 0.7 uA} 740 -540 0 0 0.2 0.2 {}
+T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} 740 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -280 0 0 {name=R_TAIL
 W=0.35
 L=140

@@ -6,5 +6,8 @@ The row is the sigma of the range H code-1 threshold over 30 fixed-seed samples 
 |---|---|---|---|---|---|---|---|
 | 1 | lower-impedance detector, RL2 and Rs2 at W = 0.69 um (235 and 225 um2) | `signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27` | 1.30 dB | 1.05 dB | 0.30 dB | 0.23 dB | 0.48 dB |
 | 2 | RL2 and Rs2 at W = 1.41 um (990 and 950 um2), follower sink resistors widened | same | 1.03 dB | 0.79 dB | 0.30 dB | 0.23 dB | 0.48 dB |
+| 3 | comparator input devices at W = 2.4 um, L = 20 um (48 um2 from 24) | `signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27,85` | 0.987 dB (27 C), 0.984 dB (85 C) | 0.79 dB | 0.30 dB | 0.23 dB | 0.30 dB |
 
-The shares are each block's own sigma, printed by the same bench. The detector's share is set mostly by the rectifier, whose idle-current mismatch is compared with a rectified fraction of a few percent. The comparator's is its 2.06 mV offset sigma against 20 mV of chain output at code 1. 85 C was not run in these attempts; the whole sign-off run of attempt 2's design (`runs/signoff/table.md`) gave 1.03 dB at 27 C and 1.04 dB at 85 C.
+The shares are each block's own sigma, printed by the same bench. The detector's share is set mostly by the rectifier, whose idle-current mismatch is compared with a rectified fraction of a few percent. The comparator's is its 2.06 mV offset sigma against 20 mV of chain output at code 1. 85 C was not run in attempts 1 and 2; the whole sign-off run of attempt 2's design (`runs/signoff/table.md`) gave 1.03 dB at 27 C and 1.04 dB at 85 C.
+
+Attempt 3 meets the row on the schematic, with little margin. Two trials beside it changed nothing in the total and were not kept. Pair 0's centre resistor at four times its area left the ladder's share at 0.23 dB, since that share comes from the tail branch's PMOS mirror and not from the string. That mirror at W = 32 um and L = 8 um brought the ladder's share to 0.07 dB, but the detector's and preamplifier's shares rose with it and the total stayed at 0.99 dB, because the same ntail line sets the followers' sinks and the preamplifier's tails. The detector and replica (0.79 dB) remain the largest share. The comparator's larger inputs load the preamplifier, and the settle row moved from 0.60 to 0.80 us at typical and from 0.70 to 0.90 us at slow_cold (`signoff sim signoff/quosam.toml settle --corner typical` and `--corner slow_cold`).
