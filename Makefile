@@ -83,7 +83,7 @@ design: all
 	signoff sim benches/records.toml node_step --corner slow_cold | grep '^node_step' | sed 's/, /\n    /g' >> runs/design/node_step_slow_cold.txt
 
 # Each block's shortest bench and the short rows at the crossings outside the locked corners, failures too.
-CROSSING_BENCHES := levels ladder comparator cin noise settle thresholds
+CROSSING_BENCHES := levels preamp_gain ladder comparator cin noise settle thresholds
 
 crossings: all
 	@mkdir -p runs/crossings
