@@ -33,7 +33,7 @@ The netlist port order is `vdd vss clk inp inn refp refn q`.
 
 | Devices | Model | W/L (um) | Reason |
 |---|---|---|---|
-| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 | 1.2/20 | 24 um2 for the offset, L = 20 for an overdrive near 0.3 V at 0.66 uA |
+| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 | 2.4/20 | 48 um2 for the offset, L = 20 for an overdrive near 0.2 V at 0.66 uA |
 | R_TAIL | res_high_po | 0.35/140 | 138k, 2.6 uA at typical from the 0.36 V source node |
 | R_LOAD_P, R_LOAD_N | res_high_po | 0.69/1200 | 554k, 0.75 V drop for a stage gain of 2.2, 830 um2 for the offset |
 | M_GAIN_P, M_GAIN_N | nfet_01v8 | 8/2 | 16 um2, wide for weak-inversion gain, offset halved by stage 1 |
@@ -152,7 +152,7 @@ Within 1.5 mV at every tap and corner therefore needs the ladder centre to follo
 
 ## Load on the preamplifier
 
-Each input is the gate of a saturated 24 um2 device, about 133 fF. Seven comparators put about 0.93 pF on each preamplifier output, a static load that no longer depends on the clock. With the preamplifier in the tree at the time of writing (0.2 pF on each output) a step of its input settled with a 99 ns time constant, against 28 ns with the earlier cell, so this cell now sets most of the preamplifier pole. Smaller input devices would cut this load in proportion to their area and raise the offset as the inverse square root of it (1.0 um wide devices would give about 110 fF and an estimated 2.2 mV). The settle bench, run once at typical with this cell and that preamplifier, gave 0.695 us.
+Each input is the gate of a saturated 48 um2 device, about 270 fF. Seven comparators put about 1.9 pF on each preamplifier output, a static load that does not depend on the clock, so this cell sets most of the preamplifier pole (75k against about 2 pF). The inputs were doubled from 24 um2 to bring the code-1 sigma under 1 dB (`runs/attempts/code1_h_sigma.md`). The offset fell from 2.06 to 1.29 mV sigma, and the settle row moved from 0.60 to 0.80 us at typical and from 0.70 to 0.90 us at slow_cold. At the crossing ff, 1.62 V, 85 C with resistors high the preamplifier output needs about 1 us to reach 95 % of a step (`runs/crossings/summary.md`).
 
 ## Noise
 
@@ -165,7 +165,7 @@ Stages 1 and 2 are static, so ngspice's .noise applies to them directly. With cl
 | input-referred, 1 kHz to 5 MHz (uV rms) | 436 | 395 | 467 |
 | output noise over the DC gain, 1 kHz to 1 GHz (uV rms) | 354 | 288 | 427 |
 
-The table above was made before the noise bench checked that res_high_po makes thermal noise in .noise, which it does in this kit (the bench's resistor check passes at every corner). The noise bench now runs this cell with clk low at the preamplifier's common mode and counts its four input devices, the signal pair and the reference pair, as the specification's row names them. At typical in the sign-off run of `runs/signoff/table.md` they give 445 uV rms at the input over 1 kHz to 5 MHz, about 220 uV each, and the whole continuous path 489 uV. This is a large part of the noise row's miss (`runs/attempts/noise.md`).
+The table above was made before the noise bench checked that res_high_po makes thermal noise in .noise, which it does in this kit (the bench's resistor check passes at every corner). The noise bench now runs this cell with clk low at the preamplifier's common mode and counts its four input devices, the signal pair and the reference pair, as the specification's row names them. With the 24 um2 inputs they gave 445 uV rms at the input over 1 kHz to 5 MHz at typical, about 220 uV each, and the whole continuous path 489 uV. With the 48 um2 inputs the four devices give 348 uV (`runs/attempts/noise.md`, attempt 3). This is a large part of the noise row's miss (`runs/attempts/noise.md`).
 
 ## Supply current
 
@@ -174,7 +174,6 @@ In the bench at vcm = vdd - 0.4 V the cell draws 4.38 uA at typical, and 4.07 uA
 ## Not run
 
 - Mismatch at slow_cold and fast_hot, and at a large level.
-- The crossings outside the locked corners (fast and hot at 1.62 V, passives against transistors).
 - Layout and extraction. The cell is a schematic with estimated wire loads, and the large stage-1 loads (2 x 830 um2) and the input devices need a common-centroid placement that is not drawn.
 
-The front results above were made with an earlier preamplifier, ladder and bias. With the present chain the thresholds bench finds no wrong decision at any corner, and the offsets bench gives this cell's offset a sigma of 2.06 mV over its 30 samples at typical and 27 C (the sign-off run of `runs/signoff/table.md`; the per-sample figures are in its run logs, which are not kept).
+The front results above were made with an earlier preamplifier, ladder and bias. With the present chain the thresholds bench finds no wrong decision at any corner, and the offsets bench gives this cell's offset a sigma of 1.29 mV over its 30 samples at typical and 27 C with the 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3).

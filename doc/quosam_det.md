@@ -64,4 +64,4 @@ The preamplifier is an NMOS pair with its bodies on their sources, two tails of 
 
 ## Mismatch
 
-The offsets bench at typical and 27 C, 30 fixed-seed samples, gives a code-1 sigma of 1.03 dB, with shares of 0.79 dB for the detector and replica, 0.30 dB for the preamplifier, 0.23 dB for the ladder and 0.48 dB for the comparator (`runs/attempts/code1_h_sigma.md`, schematic). The detector's share is mostly the rectifier: its idle-current mismatch is compared with a rectified fraction of a few percent, and that ratio does not depend on Rs. The second inverter's resistors were widened to 990 um2 because d2 idles I4 RL2, about 0.47 V, below vdd while carrying a 10 mV signal.
+The offsets bench at typical and 27 C, 30 fixed-seed samples, gives a code-1 sigma of 0.99 dB, with shares of 0.79 dB for the detector and replica, 0.30 dB for the preamplifier, 0.23 dB for the ladder and 0.30 dB for the comparator with its 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3, schematic). The ladder's share comes from the tail branch's PMOS mirror, which sets the ladder current against the preamplifier's degeneration; a larger mirror removed it but raised the detector's and preamplifier's shares by as much, because the same ntail line feeds the followers' sinks and the preamplifier's tails. The detector's share is mostly the rectifier: its idle-current mismatch is compared with a rectified fraction of a few percent, and that ratio does not depend on Rs. The second inverter's resistors were widened to 990 um2 because d2 idles I4 RL2, about 0.47 V, below vdd while carrying a 10 mV signal.
