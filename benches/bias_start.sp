@@ -5,19 +5,18 @@ xbias vdd 0 vb ntail quosam_bias
 * VB LOADS
 * Gate resistor, coupling MIM and both rectifier gates of the detector and of the replica, as kit devices.
 xrg g vb 0 sky130_fd_pr__res_high_po W=0.35 L=69.4
-xcc tap g sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+xcc tap g sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
 rtap tap 0 50
 xm1 vdd g s1 0 sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 xr2 0 s1 0 sky130_fd_pr__res_high_po W=1.41 L=433.0
 xm2 p1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr3 0 p1 0 sky130_fd_pr__res_high_po W=1.41 L=867.2
 xrgr gr vb 0 sky130_fd_pr__res_high_po W=0.35 L=69.4
-xccr 0 gr sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+xccr 0 gr sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
 xm1r vdd gr s1r 0 sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 xr2r 0 s1r 0 sky130_fd_pr__res_high_po W=1.41 L=433.0
 xm2r p1r gr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr3r 0 p1r 0 sky130_fd_pr__res_high_po W=1.41 L=867.2
-cw_vb vb 0 15f
 
 * NTAIL LOADS
 * Tails of both followers, both preamplifier halves and the ladder sink, as kit devices over their source resistors.

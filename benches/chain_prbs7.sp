@@ -20,7 +20,6 @@ rsrc src tap 50
 xbias vdd 0 vb ntail quosam_bias
 xdet vdd 0 tap vb ntail det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
-cw_tap tap 0 20f
 
 .option reltol=1e-4
 

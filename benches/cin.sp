@@ -1,9 +1,11 @@
 * cin: input capacitance of the tap at 1 GHz
+* A configuration that lists only the detector takes the bias and preamplifier schematics from these files.
+.include $ROOT/build/netlist/quosam_bias.spice
+.include $ROOT/build/netlist/quosam_preamp.spice
 vdd vdd 0 {vdd}
 xbias vdd 0 vb ntail quosam_bias
 xdet vdd 0 tap vb ntail det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
-cw_tap tap 0 20f
 vtap tap 0 dc 0 ac 1
 .control
 set num_threads=1

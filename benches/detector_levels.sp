@@ -6,7 +6,6 @@ QUOSAM detector and bias levels under a 1 GHz sine, averaged over the last 300 n
 vdd vdd 0 {vdd}
 bsig src 0 v = {amplitude} * sin(6.283185307e9 * time)
 rsrc src tap 50
-cw_tap tap 0 20f
 
 * CHAIN
 xbias vdd 0 vb ntail quosam_bias

@@ -13,10 +13,10 @@ C {ipin.sym} -560 -320 0 0 {name=p5 lab=ntail}
 C {opin.sym} -460 -280 0 0 {name=p6 lab=det_out}
 C {opin.sym} -460 -240 0 0 {name=p7 lab=rep_out}
 T {DETECTOR, FIRST INVERTER} 0 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -440 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -440 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -470 0 1 {name=l_C1_P lab=tap}
 C {lab_pin.sym} 0 -410 0 1 {name=l_C1_M lab=g}
-T {Cc 2.05 pF, gate keeps 0.92 of the tap} 60 -450 0 0 0.2 0.2 {}
+T {Cc 1.57 pF, gate keeps 0.88 of the tap, sized for cin with its plate parasitic} 60 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=0.35 L=69.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l_R1_P lab=vb}
 C {lab_pin.sym} 0 -270 0 1 {name=l_R1_M lab=g}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 700 650 0 1 {name=l_C4_P lab=det_out}
 C {lab_pin.sym} 700 710 0 1 {name=l_C4_M lab=vss}
 T {Cd 0.29 pF} 760 670 0 0 0.2 0.2 {}
 T {REPLICA, FIRST INVERTER} 1400 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=C1r model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=C1r model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -470 0 1 {name=l_C1r_P lab=vss}
 C {lab_pin.sym} 1400 -410 0 1 {name=l_C1r_M lab=gr}
 C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R1r W=0.35 L=69.4 model=res_high_po spiceprefix=X mult=1}
