@@ -7,10 +7,11 @@ showed, the fix taken into the design, and the test or run that covers it. C-1 t
 a second reading of the plan. Where the cover is not built or not met yet, the row says so and
 the item stands in ``signoff/pending``.
 
-Figures are from the schematic, at the typical corner unless the row names another. No block is
-drawn yet, so no figure here comes from an extracted netlist, and none from the model, which is
-not built yet. A row's figure that names no run comes from the
-sign-off run whose table is kept in ``runs/signoff/table.md``.
+Figures are at the typical corner unless the row names another. The detector, bias and
+preamplifier are drawn, and the sign-off run simulates their extracted netlists with the
+ladder and comparators as schematics. A figure marked schematic comes from a run before the
+blocks were drawn. None comes from the model, which is not built yet. A row's figure that names
+no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,11 @@ sign-off run whose table is kept in ``runs/signoff/table.md``.
      - The stacks are fed through res_high_po: the level branch sets the detector's idle
        current and vb, and a separate branch with one diode drop over RB feeds the tails, the
        ladder and the followers. The detector's filter is R-Cd after its follower.
-     - Levels at typical and slow_cold in ``doc/quosam_det.md``. The crossings runs outside the
-       locked corners are not run yet.
+     - Levels at typical and slow_cold in ``doc/quosam_det.md``. ``make crossings``
+       (``runs/crossings/summary.md``): every block works at ss at 1.62 V and -40 C with
+       passives low, ff at 1.62 V and 85 C with passives high, and tt at 1.98 V and -40 C
+       (schematic). The decisions read 0.49 us after a step miss at the ff crossing, where the
+       chain needs about 1 us, and that case stands in ``signoff/pending``.
    * - DR-4
      - The detector current at 400 mV breaks the supply row, and a plain current cap flattens
        the law.
@@ -134,8 +138,9 @@ sign-off run whose table is kept in ``runs/signoff/table.md``.
        because the law spans 31 times up to pair 9 and the second inverter's range is 0.47 V at
        slow_cold. Followers and preamplifier inputs are 160 and 400 um2, and the preamplifier's
        tails match to 0.1 %.
-     - offsets bench, row code1_h_sigma with each block's share: not met, 1.03 dB at 27 C
-       (``runs/attempts/code1_h_sigma.md``).
+     - offsets bench, row code1_h_sigma with each block's share. With the comparator inputs at
+       48 um2 the schematic gave 0.99 dB at 27 C and 0.98 dB at 85 C
+       (``runs/attempts/code1_h_sigma.md``, attempt 3).
    * - DR-16
      - Three gate drops in one chain of levels do not fit at slow_cold.
      - high

@@ -556,7 +556,7 @@ proc build {} {
     set ymim [expr {$ybank + 32.0}]
     set yrail [expr {$ybank - 1.0}]
     foreach sign {-1 1} r {"" r} {
-        foreach {cx side net} [list 35 22 s1 58 11 d1] {
+        foreach {cx side net} [list 35 22 s1 58 7 d1] {
             lassign [mim $side [expr {$sign * $cx}] $ymim] xtop xbottom
             set y [expr {$ybus - 0.7 * [lsearch $busnets $net]}]
             vwire metal4 $xtop $ymim $y 1.0

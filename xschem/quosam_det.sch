@@ -54,10 +54,10 @@ C {lab_pin.sym} -20 540 0 0 {name=l_M3_G lab=p2}
 C {lab_pin.sym} 20 570 0 1 {name=l_M3_S lab=d1}
 C {lab_pin.sym} 20 540 0 1 {name=l_M3_B lab=d1}
 T {level shift, diode in the load, copied in the bias so d1 sits where M5 idles, 640 um2} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 650 0 1 {name=l_C3_P lab=d1}
 C {lab_pin.sym} 0 710 0 1 {name=l_C3_M lab=vss}
-T {C1 0.24 pF, collects the average, keeps RF out of the second inverter} 60 670 0 0 0.2 0.2 {}
+T {C1 0.1 pF, with the p-well of M3 on d1 keeps RF out of the second inverter} 60 670 0 0 0.2 0.2 {}
 T {DETECTOR, SECOND INVERTER AND FOLLOWER} 700 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=0.35 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l_M4_S lab=vdd}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1420 510 0 1 {name=l_M3r_D lab=p2r}
 C {lab_pin.sym} 1380 540 0 0 {name=l_M3r_G lab=p2r}
 C {lab_pin.sym} 1420 570 0 1 {name=l_M3r_S lab=d1r}
 C {lab_pin.sym} 1420 540 0 1 {name=l_M3r_B lab=d1r}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 650 0 1 {name=l_C3r_P lab=d1r}
 C {lab_pin.sym} 1400 710 0 1 {name=l_C3r_M lab=vss}
 T {REPLICA, SECOND INVERTER AND FOLLOWER} 2100 -560 0 0 0.4 0.4 {}

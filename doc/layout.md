@@ -1,6 +1,6 @@
 # Layout of the detector, bias and preamplifier
 
-The detector with its replica, the bias and the preamplifier are drawn by short Magic Tcl scripts in `layout/`, one a block. Each script places the kit's device generators (transistors, res_high_po segments and MIM capacitors) and wires them by hand with boxes and vias, then writes `build/layout/CELL.gds`. `make layout` runs them, and each exits non-zero and leaves no GDS when a generator refuses or changes a value. The ladder, the comparators and the logic are not drawn, and they are simulated from their schematics with estimated wire loads.
+The detector with its replica, the bias and the preamplifier are drawn by short Magic Tcl scripts in `layout/`, one a block. The pictures here are generated from the GDS by `make layout-png` (`scripts/layout_png.py`). Each script places the kit's device generators (transistors, res_high_po segments and MIM capacitors) and wires them by hand with boxes and vias, then writes `build/layout/CELL.gds`. `make layout` runs them, and each exits non-zero and leaves no GDS when a generator refuses or changes a value. The ladder, the comparators and the logic are not drawn, and they are simulated from their schematics with estimated wire loads.
 
 Each drawn block has its own configuration in `signoff/` (kind analog) with DRC in KLayout and Magic, LVS by Magic and Netgen, a capacitance-only extraction and one row on the block alone. The whole-circuit configuration simulates the three extracted netlists in every bench. The nets that join drawn blocks (tap, vb, det_out, rep_out) carry no estimated wire load any more; the estimates stay on ntail, the preamplifier outputs, the ladder taps and the clock, which reach undrawn blocks.
 
