@@ -15,7 +15,8 @@ The detector sits on the left half and the replica mirrors it on the right, so t
 - M3, M4 and M5 are interleaved A B B A, M4 as A A B B B B A A between vdd dummies. M3, M5 and M6 have their bodies on their sources, so they sit in three rows of isolated p-well pockets (d1, s4, fs and their twins) inside one deep n-well, pockets interleaved A B B A with dummy fingers at both ends of each.
 - M7, the follower sinks, is D A B B A D with whole dummy devices at the ends.
 - Cc and Rg of both halves sit above the M1 row, mirrored about the axis. The tap is Cc's top plate on met4, so the bottom plate's parasitic (about 15 fF) lands on g.
-- Rs, RL1, RL2, Rs2 and the sink resistors are mirrored banks of straight segments, and the output filters, which differ, sit outermost.
+- Rs, RL1, RL2, Rs2 and the sink resistors are mirrored banks of straight segments, and the output filters, which differ, sit outermost. The collecting MIMs on s1 and d1 sit over the banks with their bottom plates on vss.
+- M3's p-well junction to the deep n-well puts about 150 fF from d1 to vdd. The MIM on d1 is therefore 7 um square, down from 11, so that d1 keeps the schematic's speed (`failures/d1-pocket.md`).
 
 Cc was 32 um square in the first drawing, which gave 252 fF of input capacitance at slow_cold against the 250 fF row. About 31 fF came from the layout, two thirds of it Cc's bottom plate on g. Cc is now 28 um square in the schematic and the layout. The gate keeps 0.88 of the tap's amplitude instead of 0.92, which moves every threshold up by about 0.26 dB (`failures/cin-plate.md`).
 
@@ -38,3 +39,13 @@ Cc was 32 um square in the first drawing, which gave 252 fF of input capacitance
 - The output low-pass R6 and C1, R7 and C2 sit at the two outer edges beside their outputs.
 
 Each segment of a split res_high_po carries its own contact heads in the kit's model, so a drawn resistor simulates 2.5 to 3.5 % above the single device of the schematic. Ratios hold, so the preamplifier's gain moves by -0.15 %, but its output common mode falls by about 9 mV at typical.
+
+## Simulating the drawn blocks
+
+Magic extracts every finger as a transistor and every resistor segment as a res_high_po, so the three drawn blocks hold 331 transistors against 37 in their schematics, and a transient of the chain runs about 11 times slower. The block configurations simulate Magic's netlist as it is. The whole-circuit configuration and the records simulate `build/reduced/CELL.spice`, which `make` writes from Magic's netlist with `quosam/reduce.py`:
+
+- fingers that share model, length, gate, body and diffusion nets become one device with the summed width, junction areas and perimeters, and nf the number of fingers. Dummies with all four terminals on one net are dropped;
+- segments of one res_high_po in series become one device of the summed length. The inner contact heads are then left out, as in the schematic, which makes a split resistor about 2 % lower than drawn. The ratios that set the gains hold;
+- couplings under 1 fF go to vss at both ends, and parallel capacitors are summed. Every net keeps its capacitance.
+
+signoff checks that each reduced netlist matches its schematic. At typical and 40 mV, a 0.4 us run of the levels deck gave a chain output of 16.14 mV with Magic's netlists and 16.06 mV with the reduced ones, about 0.02 dB at the threshold, in 1.9 s instead of 17.2 s (runs not kept). The input capacitance reads 1.6 fF higher with the reduced netlists, because grounded couplings count at both ends.
