@@ -92,7 +92,7 @@ def main():
                   f"{decisions[level][comparator]} at {levels[level]:.2f} mV")
         wrong_total += len(wrong)
         # Only levels 1 dB or more from a threshold can prove an error, because the chain is
-        # still settling at the end of each 0.5 us step.
+        # still settling at the end of each 0.7 us step.
         proven = []
         for j in range(count):
             far = [i for i, level in enumerate(levels)

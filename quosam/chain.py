@@ -62,7 +62,7 @@ def operating_point(corner, name):
     return read_figures(corner.run_deck(name, "operating_point.sp"), names)
 
 
-def front_decisions(corner, name, range_name, levels_mv, frequency=1e9, hold=0.5e-6,
+def front_decisions(corner, name, range_name, levels_mv, frequency=1e9, hold=0.7e-6,
                     first_hold=1.0e-6):
     """Comparator outputs of the whole analog front at the end of each ascending level."""
     if range_name not in RANGE_PAIRS:
