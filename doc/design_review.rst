@@ -139,8 +139,9 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
        slow_cold. Followers and preamplifier inputs are 160 and 400 um2, and the preamplifier's
        tails match to 0.1 %.
      - offsets bench, row code1_h_sigma with each block's share. With the comparator inputs at
-       48 um2 the schematic gave 0.99 dB at 27 C and 0.98 dB at 85 C
-       (``runs/attempts/code1_h_sigma.md``, attempt 3).
+       48 um2 the schematic gave 0.99 dB at 27 C and 0.98 dB at 85 C, and the drawn blocks,
+       extracted, 1.19 and 1.20 dB: not met after three attempts
+       (``runs/attempts/code1_h_sigma.md``).
    * - DR-16
      - Three gate drops in one chain of levels do not fit at slow_cold.
      - high
@@ -167,7 +168,9 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
      - Levels at 1 dB either side of every nominal threshold at typical and 2.5 dB either side
        of code 1 at every corner. A wrong decision fails the own row, and the error figure is
        the larger of the interpolated error and the error the decisions prove.
-     - Own row thresholds_decisions.
+     - Own row thresholds_decisions. With the drawn blocks extracted it reads three wrong
+       decisions in range L at typical, 0.69 us after a level step, and stands in
+       ``signoff/pending``.
    * - C-4
      - The exact-code row used windows found by the circuit, so misplaced codes passed.
      - high

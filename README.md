@@ -16,27 +16,44 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-Every figure is from the schematic: xschem netlists with the kit's junction areas and estimated wire loads, simulated by `signoff run signoff/quosam.toml` as `make check` runs it on a clean clone (its table is kept in `runs/signoff/table.md`). No block is drawn or extracted yet, and no figure comes from the model, which is not built yet. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it on a clean clone, which ended SIGNOFF FAIL (its table is kept in `runs/signoff/table.md`), which simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`). So every transistor figure is of the extracted core, except where a row says schematic. No figure comes from the model, which is not built yet. A dash is a corner at which the specification does not hold the row.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.01 dB | 1.53 dB | 1.03 dB | met (schematic; the limit is judged extracted) |
-| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.01 dB | 1.38 dB | 0.97 dB | met (schematic; the limit is judged extracted) |
-| thresholds_h_error, worst of seven, range H | 1 dB | 0.02 dB | - | - | met |
-| thresholds_l_error, worst of seven, range L | 1 dB | 0.03 dB | - | - | met |
-| code1_h_sigma, 30 samples at 27 and 85 C | 1 dB | 1.03 and 1.04 dB | - | - | not met, pending |
-| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.70 mV | 0.52 mV | 0.91 mV | not met, pending |
-| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.60 us | 0.70 us | 0.60 us | met |
-| cin at 1 GHz | 250 fF | 236 fF | 241 fF | 232 fF | met (schematic; the limit is judged extracted) |
-| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 82.9 uA | - | - | met |
-| codes_typical, code at each nominal window middle | 0 | 0 | - | - | met |
-| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 0 | 0 | met |
-| model_agreement | 0.5 dB | not built | | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | | pending |
-| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 | met |
-| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 316.5 mV | 290.4 mV | 341.5 mV | met |
-| flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.05 dB | - | - | met |
-| noise_stretch (stretch) | 0.25 mV rms | 0.70 mV | 0.52 mV | 0.91 mV | not met, gates nothing |
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.32 dB | 1.24 dB | 1.38 dB |
+| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.33 dB | 1.10 dB | 1.33 dB |
+| thresholds_h_error, worst of seven, range H | 1 dB | 0.36 dB | - | - |
+| thresholds_l_error, worst of seven, range L | 1 dB | 1.00 dB | - | - |
+| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
+| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.80 us | 0.90 us | 0.80 us |
+| cin at 1 GHz | 250 fF | 237 fF | 243 fF | 233 fF |
+| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 85.5 uA | - | - |
+| codes_typical, code at each nominal window middle | 0 | 0 | - | - |
+| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 5 | 0 |
+| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 3 | 0 | 0 |
+| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 328.8 mV | 301.9 mV | 355.7 mV |
+| flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.06 dB | - | - |
+| noise_stretch (stretch) | 0.25 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
+
+| Row | Status |
+|---|---|
+| code1_h_error, code1_l_error, cin, settle, idd, codes_typical, code7_l, thresholds_h_error | met, extracted core |
+| function | not met at slow_cold: 5 errors with the drawn blocks extracted, not traced yet; pending |
+| thresholds_l_error | not met, pending: bounded at 1 dB by three wrong decisions in range L at typical; the chain's curve gives 0.41 dB or less |
+| thresholds_decisions (own row) | not met, pending: the decisions read 0.69 us after a level step |
+| code1_h_sigma, 30 samples at 27 and 85 C | not met after three attempts: 1.19 and 1.20 dB extracted (0.99 and 0.98 dB on the schematic), `runs/attempts/code1_h_sigma.md` |
+| noise | not met after three attempts, `runs/attempts/noise.md` |
+| model_agreement, logic_bench, logic_reset, flow rows | not built, pending |
+
+Each drawn block has its own configuration, with zero DRC errors, an LVS match and its own row, from the same clean-clone run:
+
+| Configuration | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| quosam_det | cin (locked), extracted | 232 fF | 241 fF | 232 fF |
+| quosam_bias | bias_start (own), extracted | 5.0 us | 5.2 us | 4.9 us |
+| quosam_preamp | preamp_gain (own), extracted | 2.19 | 2.34 | 2.15 |
+
+The planted faults (replica Cc on the tap, caught by cin; a missing via2 in the preamplifier, caught by LVS) were caught in that run. The per-block figures are from the sign-off runs of the block configurations during design; the clean-clone run passed every block configuration.
 
 At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md` and the logic in `doc/quosam_logic.md`.
 
