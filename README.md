@@ -70,7 +70,7 @@ The project needs the machine's EDA tools (ngspice, xschem, Yosys with read_slan
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of the sign-off run above. Eight runs shared eight cores, and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples. No planted fault exists yet, so none is counted.
+Time of one run of each bench, read from the file times of an earlier sign-off run, before the blocks were drawn; they were not measured again with the drawn blocks and the two planted faults. In the clean-clone run with the drawn blocks the spec check took 1022 s, thresholds at typical about 12 min (0.7 us decision hold) and whole at typical about 12 min. Eight runs shared eight cores, and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples. No planted fault exists yet, so none is counted.
 
 | Bench | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|
