@@ -568,21 +568,18 @@ proc build {} {
         }
     }
     set yout [expr {$ybus - 0.7 * [lsearch $busnets out]}]
-    lassign [mim 12 -77 $ymim] xtop xbottom
-    set xdetout $xtop
-    vwire metal4 $xtop $ymim $yout 1.0
-    via 2 $xtop $yout
-    via 3 $xtop $yout
-    reach out $xtop
-    vwire metal4 $xbottom [expr {$ymim - 6.0}] $yrail 0.48
-    via 3 $xbottom $yrail
-    lassign [mim 32 88 $ymim] xtop xbottom
-    vwire metal4 $xtop $ymim $yout 1.0
-    via 2 $xtop $yout
-    via 3 $xtop $yout
-    reach outr $xtop
-    vwire metal4 $xbottom [expr {$ymim - 16.0}] $yrail 0.48
-    via 3 $xbottom $yrail
+    foreach {side x net} {12 -77 out 32 88 outr} {
+        lassign [mim $side $x $ymim] xtop xbottom
+        if {$net eq "out"} {
+            set xdetout $xtop
+        }
+        vwire metal4 $xtop $ymim $yout 1.0
+        via 2 $xtop $yout
+        via 3 $xtop $yout
+        reach $net $xtop
+        vwire metal4 $xbottom [expr {$ymim - $side / 2.0}] $yrail 0.48
+        via 3 $xbottom $yrail
+    }
 
     # vss rail under the banks
     rect metal2 -112 [expr {$ybank - 1.3}] 113 [expr {$ybank + 0.43}]
