@@ -23,6 +23,9 @@ T {range_l} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ntail dir=in}
 T {ntail} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcm dir=in}
+T {vcm} -75 74 0 0 0.15 0.15 {}
 L 4 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=refp0 dir=out}
 T {refp0} 75 74 0 1 0.15 0.15 {}
