@@ -91,8 +91,8 @@ def main():
             print(f"wrong decision: comparator {comparator + 1} of range {range_name} says "
                   f"{decisions[level][comparator]} at {levels[level]:.2f} mV")
         wrong_total += len(wrong)
-        # Only levels 1 dB or more from a threshold can prove an error, because the chain is
-        # still settling at the end of each 0.7 us step.
+        # Only levels 1 dB or more from a threshold can prove an error: the decisions are read
+        # once per level, 1.025 us after its step.
         proven = []
         for j in range(count):
             far = [i for i, level in enumerate(levels)

@@ -62,9 +62,12 @@ def operating_point(corner, name):
     return read_figures(corner.run_deck(name, "operating_point.sp"), names)
 
 
-def front_decisions(corner, name, range_name, levels_mv, frequency=1e9, hold=0.7e-6,
-                    first_hold=1.0e-6):
-    """Comparator outputs of the whole analog front at the end of each ascending level."""
+def front_decisions(corner, name, range_name, levels_mv, frequency=200e6, hold=1.1e-6,
+                    first_hold=1.1e-6):
+    """Comparator outputs of the whole analog front at the end of each ascending level.
+
+    With a 1.1 us hold the last decision of a level is taken 1.025 us after its step, past the
+    specification's settling time. A 200 MHz sine keeps that hold inside the bench's minutes."""
     if range_name not in RANGE_PAIRS:
         raise MeasurementError(f"unknown range {range_name!r}")
     holds = [first_hold] + [hold] * (len(levels_mv) - 1)
