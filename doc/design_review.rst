@@ -27,11 +27,14 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
        against a reference pair at another common mode and fires up to 3.8 dB low.
      - high
      - Ladder string centred on the preamplifier common mode, pair k at plus and minus half
-       its level, and a window that switches both taps of a pair. The top resistor is trimmed
-       so that the centre sits within 0.4 mV of the common mode at typical.
+       its level, and a window that switches both taps of a pair. The ladder sink is a copy of
+       one preamplifier half, input device on the replica output included, so the centre
+       follows the common mode at every corner, and four strings in parallel keep its
+       resistance to vdd at 42k. The top is trimmed so that the centre sits 1.5 mV under the
+       common mode at typical.
      - thresholds bench, row thresholds_decisions: every comparator's decision at 1 dB either
-       side of each threshold. Centre offset at the corners in
-       ``doc/failures/ladder-centre.md``.
+       side of each threshold; whole bench, row function. Centre offset at the corners and
+       its drift after a level step in ``doc/failures/ladder-centre-drift.md``.
    * - DR-2
      - No lever on temperature: the code-1 threshold lands 3.2 dB low cold and 2.2 dB high hot.
      - high
@@ -50,8 +53,8 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
      - Levels at typical and slow_cold in ``doc/quosam_det.md``. ``make crossings``
        (``runs/crossings/summary.md``): every block works at ss at 1.62 V and -40 C with
        passives low, ff at 1.62 V and 85 C with passives high, and tt at 1.98 V and -40 C
-       (schematic). The decisions read 0.49 us after a step miss at the ff crossing, where the
-       chain needs about 1 us, and that case stands in ``signoff/pending``.
+       (extracted core). The thresholds bench reads its decisions 1.025 us after each level
+       step, past the specification's settling time.
    * - DR-4
      - The detector current at 400 mV breaks the supply row, and a plain current cap flattens
        the law.
@@ -168,9 +171,9 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
      - Levels at 1 dB either side of every nominal threshold at typical and 2.5 dB either side
        of code 1 at every corner. A wrong decision fails the own row, and the error figure is
        the larger of the interpolated error and the error the decisions prove.
-     - Own row thresholds_decisions. With the drawn blocks extracted it reads three wrong
-       decisions in range L at typical, 0.69 us after a level step, and stands in
-       ``signoff/pending``.
+     - Own row thresholds_decisions, decisions read 1.025 us after each level step with a
+       200 MHz sine. Read 0.63 us after a step, the upper comparators of range L decided late
+       (``doc/failures/ladder-centre-drift.md``).
    * - C-4
      - The exact-code row used windows found by the circuit, so misplaced codes passed.
      - high
