@@ -6,8 +6,9 @@ CORNER ?= typical
 
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings clean
+.PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings flow clean
 
 all: netlist logic layout reduced $(VENV)/bin/python
 
@@ -107,6 +108,10 @@ crossings: all
 	  echo "# signoff sim benches/crossings.toml $$bench" > runs/crossings/$$bench.txt; \
 	  signoff sim benches/crossings.toml $$bench >> runs/crossings/$$bench.txt 2>&1 || echo "exit $$?" >> runs/crossings/$$bench.txt; \
 	done
+
+# OPENROAD FLOW
+flow:
+	python3 scripts/flow.py build/flow
 
 clean:
 	rm -rf build

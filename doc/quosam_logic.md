@@ -60,4 +60,10 @@ We ran one short deck on each form with `signoff sim` on a scratch configuration
 | kit cells | typical, slow_cold | 281 s |
 | RTL through d_cosim | typical, slow_cold, fast_hot | 2.6 s |
 
-CPU time is the user time of ngspice on the typical run deck that `signoff sim` wrote, model loading included. The cell form costs about 2.8 ms for each of its 100,000 time points, so it belongs in short segments only. The self-checking logic bench, the Icarus reset test and the OpenROAD flow have not been written yet.
+CPU time is the user time of ngspice on the typical run deck that `signoff sim` wrote, model loading included. The cell form costs about 2.8 ms for each of its 100,000 time points, so it belongs in short segments only.
+
+## Logic bench, reset test and flow
+
+The self-checking bench `tb/quosam_logic_tb.sv` drives the logic's RTL, the one that the model instantiates, against a behavioural reference written from the rules of the code and the flag. It covers every clean code up and down, all 42 single-bubble words, the flag at the seventh and eighth samples at code 0, release at code 2 and not at code 1, range changes while the flag counts, resets between edges and during the count, and a fixed-seed stream of 4000 samples with single bubbles and resets. A bubble next to the edge of the ones reads the code between its two neighbours, which any three-input vote does. `tb/quosam_logic_reset_tb.sv` starts from unknown and random inputs in Icarus and counts unknown outputs after reset. `scripts/logic_bench.py` runs either one and fails where the summary line is missing or garbled.
+
+`scripts/flow.py` runs the kit's stock OpenROAD flow on quosam_logic for sky130hd (`flow/quosam_logic/`) with the slow and fast Liberty corners, then times the routed design at each corner alone with its SPEF and a 5 % derate, and counts routing, KLayout DRC, antenna and placement violations. In a scratch run it gave no violation, 39.86 ns of setup slack at the slow corner and 0.23 ns of hold slack at the fast corner, in about 1.6 CPU minutes. Both parasitic corners use the flow's one nominal SPEF.
