@@ -25,9 +25,10 @@ xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 
 .control
 set num_threads=1
-save v(pre_p) v(pre_n)
+save v(pre_p) v(pre_n) v(det_out) v(rep_out)
 tran $&step $&stop 0
 let out = v(pre_p) - v(pre_n)
+let detector = v(det_out) - v(rep_out)
 .include measures.inc
 .endc
 

@@ -1,0 +1,48 @@
+# quosam_model
+
+## Design
+
+`rtl/quosam_model.sv` is a real-number model of QUOSAM from the tap amplitude (mV peak) to the code and the loss-of-signal flag. It takes a sine or a PRBS7 envelope, and it runs the logic's own RTL on the thermometer code that its comparators give.
+
+The chain is static:
+
+- detector output D(A) = D0 + k A^2 / (1 + A / A_k), square law below the knee A_k and nearly linear above it, where Rs carries the rectified current. D0 is the replica's zero. The sine and PRBS7 each have their own k and A_k.
+- chain output C = L tanh(G D / L), with G the preamplifier's small-signal gain and L its steering limit.
+- comparator j decides C + n > P_j + V_os on each rising clock edge, where P_j is ladder pair j in range H and pair j+3 in range L, V_os the comparator offset and n a Gaussian draw with the input-referred noise's rms.
+
+The model has no settling. A level must be held for a clock or two before its code is read.
+
+## Parameters
+
+The model bench (`benches/model.py`, bench `model`) takes every parameter from block runs at the same corner, in the same run:
+
+| Parameter | Run |
+|---|---|
+| D0, k and A_k, sine | chain staircase at 1 GHz, zero and 2 dB steps from 10 to 400 mV, detector output averaged, fitted from 20 mV up |
+| k and A_k, PRBS7 | the same staircase at 1.25 Gb/s |
+| G, L | DC sweep of the preamplifier with the detector idle and seven comparators on its outputs (`benches/preamp_transfer.sp`) |
+| P_0 to P_9 | operating point of the bias, the replica level and both ladders |
+| V_os | comparator ramp at the preamplifier's output common mode |
+| noise | .noise of the chain and of the comparator's input pairs, 1 kHz to 5 MHz, added in quadrature |
+
+The law is fitted on relative error. For a given knee the gain is linear, so only the knee is searched. The tanh limit is fitted on the whole DC sweep once G is taken from the points up to 20 mV.
+
+## Bench
+
+The model then runs in Icarus (`tb/quosam_model_sweep.sv`). It finds each code-1 threshold by bisection on the noise-free chain output, and sweeps both ranges with the sine and with PRBS7 in 0.5 dB steps from 30 to 400 mV, four clocks a step, with its noise. A sweep error is a code that falls, a code skipped on the way up, or code 7 not reached. The bench prints model_agreement as the worst distance between the model's and the transistors' code-1 thresholds of both ranges with a sine, the transistor thresholds being where the same staircase's chain output crosses pairs 0 and 3.
+
+## Results
+
+Scratch runs of `signoff sim signoff/quosam.toml model` with the drawn blocks extracted (reduced netlists), ladder and comparators as schematics. The slow_cold and fast_hot runs started their staircase at 20 mV instead of 10 mV; the fit used the same levels.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| code 1, range H, model and transistors | 41.24 and 41.35 mV | 34.29 and 34.35 mV | 46.83 and 46.81 mV |
+| code 1, range L, model and transistors | 84.60 and 82.54 mV | 71.68 and 69.70 mV | 94.96 and 92.85 mV |
+| code 1, range H, PRBS7, model and transistors | 29.54 and 29.98 mV | 24.19 and 24.79 mV | 33.72 and 34.11 mV |
+| model_agreement | 0.21 dB | 0.24 dB | 0.20 dB |
+| sweep errors | 0 | 0 | 0 |
+
+Range L sits 0.2 dB high in the model at every corner, because the law fitted over 20 to 400 mV leans to the top of the range, where range L's first pair is crossed.
+
+The planted fault `tests/faults/ladder_centre_length.patch` gives the ladder's centre resistors their neighbours' length. In a scratch run at typical it moved the model's range H code-1 threshold from 41.2 to 21.0 mV, which the own row model_code1_h catches, while model_agreement stayed at 0.23 dB because the transistors moved with it.
