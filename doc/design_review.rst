@@ -10,7 +10,7 @@ the item stands in ``signoff/pending``.
 Figures are at the typical corner unless the row names another. The detector, bias and
 preamplifier are drawn, and the sign-off run simulates their extracted netlists with the
 ladder and comparators as schematics. A figure marked schematic comes from a run before the
-blocks were drawn. None comes from the model, which is not built yet. A row's figure that names
+blocks were drawn. A figure from the model says so. A row's figure that names
 no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
 
 .. list-table::

@@ -16,50 +16,59 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it on a clean clone, which ended SIGNOFF FAIL (its table is kept in `runs/signoff/table.md`), which simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`). So every transistor figure is of the extracted core, except where a row says schematic. No figure comes from the model, which is not built yet. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone at commit 0819c19, which ended SIGNOFF OPEN (its table is kept in `runs/signoff/table.md`). That run simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`), so every transistor figure is of the extracted core. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same extracted core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.32 dB | 1.24 dB | 1.38 dB |
-| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.33 dB | 1.10 dB | 1.33 dB |
-| thresholds_h_error, worst of seven, range H | 1 dB | 0.36 dB | - | - |
-| thresholds_l_error, worst of seven, range L | 1 dB | 1.00 dB | - | - |
+| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.29 dB | 1.33 dB | 1.36 dB |
+| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.29 dB | 1.20 dB | 1.31 dB |
+| thresholds_h_error, worst of seven, range H | 1 dB | 0.31 dB | - | - |
+| thresholds_l_error, worst of seven, range L | 1 dB | 0.35 dB | - | - |
 | noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
-| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.80 us | 0.90 us | 0.80 us |
+| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us |
 | cin at 1 GHz | 250 fF | 237 fF | 243 fF | 233 fF |
-| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 85.5 uA | - | - |
+| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 92.5 uA | - | - |
 | codes_typical, code at each nominal window middle | 0 | 0 | - | - |
-| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 5 | 0 |
-| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 3 | 0 | 0 |
-| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 328.8 mV | 301.9 mV | 355.7 mV |
+| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 0 | 0 |
+| model_agreement, model against transistors on both code-1 thresholds | 0.5 dB | 0.21 dB | 0.23 dB | 0.19 dB |
+| logic_bench, failures of the self-checking logic bench | 0 | 0 | - | - |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | - | - |
+| flow_violations, routed logic | 0 | 0 | - | - |
+| flow_setup, slow and fast, 5 % derate | 0 ns or more | 39.86 ns | - | - |
+| flow_hold, slow and fast, 5 % derate | 0 ns or more | 0.23 ns | - | - |
+| flow_derate | 5 % or more | 5 % | - | - |
+| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 |
+| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 326.7 mV | 296.7 mV | 354.6 mV |
+| model_code1_h (own row), model's range H code 1 | 30.0 to 53.3 mV | 41.2 mV | 34.2 mV | 46.8 mV |
+| model_code1_l (own row), model's range L code 1 | 59.9 to 106.4 mV | 84.6 mV | 71.6 mV | 94.9 mV |
+| model_sweeps (own row), falling, skipped or unreached codes | 0 | 0 | 0 | 0 |
 | flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.06 dB | - | - |
 | noise_stretch (stretch) | 0.25 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
 
 | Row | Status |
 |---|---|
-| code1_h_error, code1_l_error, cin, settle, idd, codes_typical, code7_l, thresholds_h_error | met, extracted core |
-| function | not met at slow_cold: 5 errors with the drawn blocks extracted, not traced yet; pending |
-| thresholds_l_error | not met, pending: bounded at 1 dB by three wrong decisions in range L at typical; the chain's curve gives 0.41 dB or less |
-| thresholds_decisions (own row) | not met, pending: the decisions read 0.69 us after a level step |
-| code1_h_sigma, 30 samples at 27 and 85 C | not met after three attempts: 1.19 and 1.20 dB extracted (0.99 and 0.98 dB on the schematic), `runs/attempts/code1_h_sigma.md` |
+| code1_h_error, code1_l_error, thresholds_h_error, thresholds_l_error, settle, cin, idd, codes_typical, function, thresholds_decisions, code7_l | met, extracted core. Settle at slow_cold is inside its 1 us by one 5 ns read |
+| model_agreement, model_code1_h, model_code1_l, model_sweeps | met, model against the extracted core |
+| logic_bench, logic_reset, flow rows | met |
+| code1_h_sigma, 30 samples at 27 and 85 C | not met after three attempts: 1.22 and 1.23 dB extracted in this run (1.19 and 1.20 dB before the ladder's sink became a preamplifier copy, 0.99 and 0.98 dB on the schematic), `runs/attempts/code1_h_sigma.md` |
 | noise | not met after three attempts, `runs/attempts/noise.md` |
-| model_agreement, logic_bench, logic_reset, flow rows | not built, pending |
+| the recorded transistor sweeps (`make sweeps`) and the datasheet | not built, pending |
 
-Each drawn block has its own configuration, with zero DRC errors, an LVS match and its own row, from the same clean-clone run:
+Each drawn block has its own configuration, with zero DRC errors, an LVS match and its own row, all SIGNOFF PASS in the same clean-clone run:
 
 | Configuration | Row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| quosam_det | cin (locked), extracted | 232 fF | 241 fF | 232 fF |
+| quosam_det | cin (locked), extracted | 236 fF | 241 fF | 232 fF |
 | quosam_bias | bias_start (own), extracted | 5.0 us | 5.2 us | 4.9 us |
 | quosam_preamp | preamp_gain (own), extracted | 2.19 | 2.34 | 2.15 |
 
-The planted faults (replica Cc on the tap, caught by cin; a missing via2 in the preamplifier, caught by LVS) were caught in that run. The per-block figures are from the sign-off runs of the block configurations during design; the clean-clone run passed every block configuration.
+The block configurations simulate Magic's netlists as they are, so cin there differs by about 1.5 fF from the whole-circuit run above. Four planted faults were caught in the clean-clone run: the replica's Cc on the tap (cin, quosam_det), a missing via2 in the preamplifier (LVS, quosam_preamp), the flag asserting at the seventh sample (logic_bench) and the ladder's centre resistors at their neighbours' length, which moves the model's range H code-1 threshold from 41.2 to 21.0 mV at typical (model_code1_h).
 
-At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md` and the logic in `doc/quosam_logic.md`.
+At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md`, the logic with its bench and flow in `doc/quosam_logic.md` and the model in `doc/quosam_model.md`.
 
 ## Set-up and the two commands
 
-The project needs the machine's EDA tools (ngspice, xschem, Yosys with read_slang, Icarus Verilog), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -70,20 +79,23 @@ The project needs the machine's EDA tools (ngspice, xschem, Yosys with read_slan
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of an earlier sign-off run, before the blocks were drawn; they were not measured again with the drawn blocks and the two planted faults. In the clean-clone run with the drawn blocks the spec check took 1022 s, thresholds at typical about 12 min (0.7 us decision hold) and whole at typical about 12 min. Eight runs shared eight cores, and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples. No planted fault exists yet, so none is counted.
+Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit 0819c19. Eight runs shared eight cores and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples.
 
 | Bench | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|
-| thresholds | 9.9 min | 3.6 min | 3.5 min | 3 | 17.0 min |
-| offsets | 25 s a sample | - | - | 60 | 25.2 min |
-| noise | 0.2 min | 0.2 min | 0.2 min | 3 | 0.5 min |
-| settle | 1.9 min | 1.9 min | 1.8 min | 3 | 5.5 min |
-| cin | under 5 s | under 5 s | under 5 s | 3 | 0.1 min |
-| supply | 6.1 min | - | - | 1 | 6.1 min |
-| whole | 11.2 min | 11.7 min | 11.6 min | 3 | 34.5 min |
-| flatness | 2.3 min | - | - | 1 | 2.3 min |
+| thresholds | 5.7 min | 2.0 min | 2.0 min | 3 | 9.7 min |
+| offsets | 24 s a sample | - | - | 60 | 23.8 min |
+| noise | 0.2 min | 0.2 min | 0.2 min | 3 | 0.6 min |
+| settle | 1.6 min | 1.7 min | 1.7 min | 3 | 5.0 min |
+| cin | under 2 s | under 2 s | under 2 s | 3 | under 0.1 min |
+| supply | 5.2 min | - | - | 1 | 5.2 min |
+| whole | 10.9 min | 10.7 min | 10.9 min | 3 | 32.5 min |
+| flatness | 2.6 min | - | - | 1 | 2.6 min |
+| model | 3.6 min | 3.5 min | 3.6 min | 3 | 10.7 min |
+| logic, reset | under 5 s | - | - | 2 | under 0.1 min |
+| flow | 1.2 min | - | - | 1 | 1.2 min |
 
-A whole sign-off run takes about 91 minutes of runs, 18 minutes on eight cores. The whole bench is the longest single run, near 12 of its 15 minutes: about 5 minutes are the codes run with the RTL through d_cosim, 4 minutes the supply ramp with cell logic and 2 minutes the PRBS7 staircase.
+The spec check took 994 s on eight cores for about 91 minutes of runs, and the four planted faults 218 s more: the ladder fault reruns the model bench at each corner, and the others rerun cin, LVS and the logic bench. The whole of `.ci/run`, build included, took 21 minutes. The whole bench is the longest single run, near 11 of its 25 minutes: about 5 minutes are the codes run with the RTL through d_cosim, 4 minutes the supply ramp with cell logic and 2 minutes the PRBS7 staircase.
 
 ## Layout of the project
 
@@ -91,10 +103,13 @@ A whole sign-off run takes about 91 minutes of runs, 18 minutes on eight cores. 
 |---|---|
 | xschem/ | leaf cells: quosam_det, quosam_bias, quosam_preamp, quosam_ladder, quosam_cmp, with symbols |
 | spice/ | levels above: quosam_front (analog chain), quosam (chain and logic), the d_cosim wrapper of the logic |
-| rtl/ | the logic in SystemVerilog |
+| rtl/ | the logic in SystemVerilog, and the real-number model that runs it |
+| tb/ | the logic's self-checking bench, its Icarus reset test and the model's sweep bench |
+| flow/ | the stock OpenROAD flow's configuration and constraints for quosam_logic on sky130hd |
+| layout/ | Magic Tcl scripts that draw the detector, bias and preamplifier |
 | benches/ | the sign-off benches and the records configuration. Every circuit is an ngspice deck here, with its parameter defaults, and a command bench runs decks with changed parameters and with the stimulus and measure lines that it writes beside them. `probes.inc` names the inner nodes and devices that benches read |
-| quosam/ | measurement code: ngspice readers, threshold finder, noise referral, offset shares, the deck runner and stimulus data |
+| quosam/ | measurement code: ngspice readers, threshold finder, noise referral, offset shares, the model's fits, the extracted-netlist reducer, the deck runner and stimulus data |
 | tests/ | pytest suite, with the inputs it writes in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, block notes (detector, bias and preamplifier; comparator; logic), and one note per design failure in doc/failures/ |
-| runs/ | records of runs: DR-2 over temperature, design records, attempts on rows not met |
+| doc/ | design review, block notes (detector, bias and preamplifier; comparator; logic; model; layout), and one note per design failure in doc/failures/ |
+| runs/ | records of runs: DR-2 over temperature, design records, crossings, the last sign-off run, attempts on rows not met |

@@ -33,14 +33,14 @@ The model then runs in Icarus (`tb/quosam_model_sweep.sv`). It finds each code-1
 
 ## Results
 
-Scratch runs of `signoff sim signoff/quosam.toml model` with the drawn blocks extracted (reduced netlists), ladder and comparators as schematics. The slow_cold and fast_hot runs started their staircase at 20 mV instead of 10 mV; the fit used the same levels.
+From the clean-clone sign-off run at commit 0819c19 (`runs/signoff/table.md`), with the drawn blocks extracted (reduced netlists) and the ladder and comparators as schematics:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| code 1, range H, model and transistors | 41.24 and 41.35 mV | 34.29 and 34.35 mV | 46.83 and 46.81 mV |
-| code 1, range L, model and transistors | 84.60 and 82.54 mV | 71.68 and 69.70 mV | 94.96 and 92.85 mV |
-| code 1, range H, PRBS7, model and transistors | 29.54 and 29.98 mV | 24.19 and 24.79 mV | 33.72 and 34.11 mV |
-| model_agreement | 0.21 dB | 0.24 dB | 0.20 dB |
+| code 1, range H, model and transistors | 41.24 and 41.35 mV | 34.24 and 34.35 mV | 46.81 and 46.81 mV |
+| code 1, range L, model and transistors | 84.60 and 82.54 mV | 71.61 and 69.70 mV | 94.92 and 92.85 mV |
+| code 1, range H, PRBS7, model and transistors | 29.54 and 29.98 mV | 24.20 and 24.83 mV | 33.76 and 34.02 mV |
+| model_agreement | 0.21 dB | 0.23 dB | 0.19 dB |
 | sweep errors | 0 | 0 | 0 |
 
 Range L sits 0.2 dB high in the model at every corner, because the law fitted over 20 to 400 mV leans to the top of the range, where range L's first pair is crossed.

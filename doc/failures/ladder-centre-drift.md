@@ -16,3 +16,5 @@ The difference had a static and a dynamic part.
 - The top resistor was trimmed at typical so that the centre sits 1.5 mV under the common mode, which centres the preamplifier's own drift of 2 mV over the signal range.
 
 The centre now sits +1.5, +1.0 and +1.5 mV off the common mode at rest and -0.7, -5.3 and -0.2 mV at a 650 mV chain (DC operating points, scratch deck). The supply current rises from 85.5 to 92.5 uA at typical (`signoff sim signoff/quosam.toml supply --corner typical`). With the new ladder, `signoff sim signoff/quosam.toml whole --corner slow_cold` gives 0 function errors, and the thresholds bench with its old timing (decision 0.625 us after a step at 1 GHz) left one wrong decision: comparator 7 of range L at 356.5 mV, which flipped at the next clock edge, 0.725 us after the step. The decisions are now read 1.025 us after each step, past the specification's settling time, with a 200 MHz sine so that the bench keeps its minutes.
+
+In the clean-clone sign-off run with the new ladder (`runs/signoff/table.md`) every decision and function row is met at every corner. Settle at slow_cold moved from 0.895 to 0.995 us, inside its 1 us by one read, and code1_h_sigma from 1.19 and 1.20 to 1.22 and 1.23 dB.
