@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings flow clean
+.PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings flow sweeps datasheet-plots clean
 
 all: netlist logic layout reduced $(VENV)/bin/python
 
@@ -108,6 +108,26 @@ crossings: all
 	  echo "# signoff sim benches/crossings.toml $$bench" > runs/crossings/$$bench.txt; \
 	  signoff sim benches/crossings.toml $$bench >> runs/crossings/$$bench.txt 2>&1 || echo "exit $$?" >> runs/crossings/$$bench.txt; \
 	done
+
+# TRANSISTOR SWEEPS
+# Both ranges, sine and PRBS7, 0.5 dB steps, typical, through the front and its comparators.
+sweeps: all
+	@mkdir -p runs/sweeps
+	echo "# signoff sim benches/records.toml sweeps --corner typical" > runs/sweeps/sweeps.txt
+	signoff sim benches/records.toml sweeps --corner typical >> runs/sweeps/sweeps.txt 2>&1 || echo "exit $$?" >> runs/sweeps/sweeps.txt
+	grep '^sweep ' build/signoff/quosam_records.sim.sweeps/spec/sweeps/typical/command.log >> runs/sweeps/sweeps.txt
+
+# DATASHEET CURVES
+# The model bench's record at typical, then the plots from it, the sweeps record and the last
+# sign-off run's values. matplotlib is needed here only, so it is installed here only.
+datasheet-plots: all
+	$(VENV)/bin/pip install --quiet matplotlib
+	@mkdir -p runs/datasheet
+	signoff sim signoff/quosam.toml model --corner typical > /dev/null
+	echo "# signoff sim signoff/quosam.toml model --corner typical, its command log" > runs/datasheet/model_typical.txt
+	cat build/signoff/quosam.sim.model/spec/model/typical/command.log >> runs/datasheet/model_typical.txt
+	$(VENV)/bin/python scripts/datasheet_plots.py runs/datasheet/model_typical.txt runs/sweeps/sweeps.txt \
+	  runs/signoff/values.csv doc
 
 # OPENROAD FLOW
 flow:

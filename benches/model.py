@@ -28,8 +28,8 @@ def law(corner, waveform):
     fitted = [index for index, level in enumerate(LEVELS) if level >= FIT_FROM_MV]
     gain, knee = fit_law([LEVELS[index] for index in fitted],
                          [detector[index] for index in fitted], zero)
-    for level, value in zip(LEVELS, detector):
-        print(f"{waveform}: {level:7.2f} mV in, detector {value:8.3f} mV")
+    for level, value, output in zip(LEVELS, detector, chain):
+        print(f"{waveform}: {level:7.2f} mV in, detector {value:8.3f} mV, chain {output:8.3f} mV")
     return chain, zero, gain, knee
 
 

@@ -11,6 +11,21 @@ def step_for(frequency):
     return f"{0.05 / frequency * 1e12:.3g}p"
 
 
+def source(waveform, frequency, decks, parameters, data):
+    """Sine or PRBS7 deck of a pair, with its step and pattern added to the run's files."""
+    if waveform == "sine":
+        parameters["frequency"] = f"{frequency:.6g}"
+        parameters["step"] = step_for(frequency)
+        return decks[0]
+    if waveform == "prbs7":
+        # Alternate bits are the pattern's fastest cycle, at half the bit rate. Its edges are
+        # corners of the PWL, where ngspice places a step anyway.
+        parameters["step"] = step_for(frequency / 2)
+        data["pattern.inc"] = prbs7_pattern(frequency)
+        return decks[1]
+    raise MeasurementError(f"unknown waveform {waveform!r}")
+
+
 def chain_staircase(corner, name, levels_mv, frequency=1e9, hold=1.2e-6, first_hold=None,
                     waveform="sine", detector=False):
     """Settled chain output (pre_p - pre_n, mV) at each level of an ascending staircase.
@@ -24,18 +39,8 @@ def chain_staircase(corner, name, levels_mv, frequency=1e9, hold=1.2e-6, first_h
     if detector:
         measures.append(average_measures("detector", "detector", finish, WINDOW))
     data = {"staircase.inc": envelope(levels_mv, holds), "measures.inc": "\n".join(measures)}
-    parameters = {"step": step_for(frequency), "stop": f"{finish[-1]:.6g}"}
-    if waveform == "sine":
-        deck = "chain_staircase.sp"
-        parameters["frequency"] = f"{frequency:.6g}"
-    elif waveform == "prbs7":
-        # Alternate bits are the pattern's fastest cycle, at half the bit rate. Its edges are
-        # corners of the PWL, where ngspice places a step anyway.
-        deck = "chain_prbs7.sp"
-        parameters["step"] = step_for(frequency / 2)
-        data["pattern.inc"] = prbs7_pattern(frequency)
-    else:
-        raise MeasurementError(f"unknown waveform {waveform!r}")
+    parameters = {"stop": f"{finish[-1]:.6g}"}
+    deck = source(waveform, frequency, ("chain_staircase.sp", "chain_prbs7.sp"), parameters, data)
     log = corner.run_deck(name, deck, parameters, data)
 
     count = len(levels_mv)
@@ -63,7 +68,7 @@ def operating_point(corner, name):
 
 
 def front_decisions(corner, name, range_name, levels_mv, frequency=200e6, hold=1.1e-6,
-                    first_hold=1.1e-6):
+                    first_hold=1.1e-6, waveform="sine", timeout=1500):
     """Comparator outputs of the whole analog front at the end of each ascending level.
 
     With a 1.1 us hold the last decision of a level is taken 1.025 us after its step, past the
@@ -77,9 +82,9 @@ def front_decisions(corner, name, range_name, levels_mv, frequency=200e6, hold=1
     outputs = [(f"q{j}", f"v(th{j})") for j in range(7)]
     data = {"staircase.inc": envelope(levels_mv, holds),
             "measures.inc": sample_measures(outputs, reads)}
-    parameters = {"frequency": f"{frequency:.6g}", "range_bit": 1 if range_name == "L" else 0,
-                  "step": step_for(frequency), "stop": f"{finish[-1]:.6g}"}
-    log = corner.run_deck(name, "front_decisions.sp", parameters, data)
+    parameters = {"range_bit": 1 if range_name == "L" else 0, "stop": f"{finish[-1]:.6g}"}
+    deck = source(waveform, frequency, ("front_decisions.sp", "front_prbs7.sp"), parameters, data)
+    log = corner.run_deck(name, deck, parameters, data, timeout=timeout)
     names = [f"q{j}_{index}" for index in range(len(levels_mv)) for j in range(7)]
     figures = read_figures(log, names)
     return [[1 if figures[f"q{j}_{index}"] > corner.vdd / 2 else 0 for j in range(7)]

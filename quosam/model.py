@@ -115,3 +115,24 @@ def parameter_file(values):
             raise MeasurementError(f"model parameter {name} is {value}")
         lines.append(f"localparam real {name} = {value:.9g};")
     return "\n".join(lines) + "\n"
+
+
+def sweep_errors(codes):
+    """Codes that fall, codes skipped on the way up, and code 7 not reached, in a rising sweep."""
+    if not codes or any(code not in range(8) for code in codes):
+        raise MeasurementError(f"sweep codes {codes!r} are not codes 0 to 7")
+    errors = 0
+    for previous, code in zip(codes, codes[1:]):
+        if code < previous or code > previous + 1:
+            errors += 1
+    if codes[-1] != 7:
+        errors += 1
+    return errors
+
+
+def thermometer_code(decisions):
+    """Count of ones of seven decisions, and whether they form a clean thermometer code."""
+    if len(decisions) != 7 or any(value not in (0, 1) for value in decisions):
+        raise MeasurementError(f"decisions {decisions!r} are not seven bits")
+    count = sum(decisions)
+    return count, list(decisions) == [1] * count + [0] * (7 - count)

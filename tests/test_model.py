@@ -6,7 +6,7 @@ import pytest
 
 from quosam import MeasurementError
 from quosam.model import (agreement_db, detection_law, fit_law, fit_preamp, parameter_file,
-                          read_model_output)
+                          read_model_output, sweep_errors, thermometer_code)
 
 CASES = Path(__file__).parent / "cases"
 AMPLITUDES = [20.0 * 10 ** (step / 10) for step in range(14)]
@@ -117,3 +117,30 @@ def test_parameter_file_rejects_nan():
     assert "localparam real SINE_GAIN = 0.004;" in parameter_file({"SINE_GAIN": 0.004})
     with pytest.raises(MeasurementError):
         parameter_file({"SINE_GAIN": float("nan")})
+
+
+# SWEEPS
+
+def test_sweep_clean_rise_has_no_error():
+    assert sweep_errors([0, 0, 1, 2, 3, 4, 5, 6, 7, 7]) == 0
+
+
+@pytest.mark.parametrize("codes, errors", [([0, 1, 0, 1, 2, 3, 4, 5, 6, 7], 1),
+                                           ([0, 1, 3, 4, 5, 6, 7], 1),
+                                           ([0, 1, 2, 3, 4, 5, 6], 1),
+                                           ([0, 2, 1, 2, 3, 4, 5, 6, 7], 2)])
+def test_sweep_errors_counted(codes, errors):
+    assert sweep_errors(codes) == errors
+
+
+@pytest.mark.parametrize("codes", [[], [0, 8], [0, -1, 7]])
+def test_sweep_rejects_garbled(codes):
+    with pytest.raises(MeasurementError):
+        sweep_errors(codes)
+
+
+def test_thermometer_code_and_bubble():
+    assert thermometer_code([1, 1, 1, 0, 0, 0, 0]) == (3, True)
+    assert thermometer_code([1, 0, 1, 0, 0, 0, 0]) == (2, False)
+    with pytest.raises(MeasurementError):
+        thermometer_code([1, 1, 0])

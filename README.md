@@ -75,7 +75,7 @@ The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys
 | `make whole` | builds the netlists and the logic from source and runs the whole-circuit bench at typical, printing the code read at each level, the thresholds found and the error counts |
 | `make check` | the test command: builds, runs the pytest suite, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make` creates `build/venv` with the Python packages that the benches and tests import. `.ci/run` installs what else is missing from Debian's packages, runs `make clean` and then `make check`, and passes with an empty HOME. While designing, `make bench BENCH=thresholds CORNER=typical` runs one bench at one corner. `make dr2` records the detector and bias over temperature in `runs/dr2/`, and `make design` the operating points, staircases and step in `runs/design/` that the detector's note uses.
+`make` creates `build/venv` with the Python packages that the benches and tests import. `.ci/run` installs what else is missing from Debian's packages, runs `make clean` and then `make check`, and passes with an empty HOME. While designing, `make bench BENCH=thresholds CORNER=typical` runs one bench at one corner. `make sweeps` records the transistor sweeps of both ranges with the sine and PRBS7 in `runs/sweeps/`, and `make datasheet-plots` remakes the datasheet's curves (`doc/datasheet.md`). `make dr2` records the detector and bias over temperature in `runs/dr2/`, and `make design` the operating points, staircases and step in `runs/design/` that the detector's note uses.
 
 ## CPU time per bench
 
