@@ -86,6 +86,8 @@ def code_plot(model, transistors, out):
         axes.plot([p[0] for p in points], [p[1] for p in points], "o", markersize=3,
                   label="transistors")
         axes.set_xscale("log")
+        axes.set_xticks([30, 50, 100, 200, 400], ["30", "50", "100", "200", "400"])
+        axes.minorticks_off()
         axes.set_title(f"range {key[0].upper()}, {key[1]}", fontsize=9)
         axes.grid(True, which="both", linewidth=0.3)
     for axes in grid[1]:

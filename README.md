@@ -52,7 +52,7 @@ The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capaci
 | logic_bench, logic_reset, flow rows | met |
 | code1_h_sigma, 30 samples at 27 and 85 C | not met after three attempts: 1.22 and 1.23 dB extracted in this run (1.19 and 1.20 dB before the ladder's sink became a preamplifier copy, 0.99 and 0.98 dB on the schematic), `runs/attempts/code1_h_sigma.md` |
 | noise | not met after three attempts, `runs/attempts/noise.md` |
-| the recorded transistor sweeps (`make sweeps`) and the datasheet | not built, pending |
+| transistor sweeps (`make sweeps`, outside CI) | no falling, skipped or unreached code in either range with the sine or PRBS7 at typical, `runs/sweeps/sweeps.txt`; compared with the model in `doc/datasheet.md` |
 
 Each drawn block has its own configuration, with zero DRC errors, an LVS match and its own row, all SIGNOFF PASS in the same clean-clone run:
 
