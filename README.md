@@ -64,7 +64,7 @@ Each drawn block has its own configuration, with zero DRC errors, an LVS match a
 
 The block configurations simulate Magic's netlists as they are, so cin there differs by about 1.5 fF from the whole-circuit run above. Four planted faults were caught in the clean-clone run: the replica's Cc on the tap (cin, quosam_det), a missing via2 in the preamplifier (LVS, quosam_preamp), the flag asserting at the seventh sample (logic_bench) and the ladder's centre resistors at their neighbours' length, which moves the model's range H code-1 threshold from 41.2 to 21.0 mV at typical (model_code1_h).
 
-At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md`, the logic with its bench and flow in `doc/quosam_logic.md` and the model in `doc/quosam_model.md`.
+At typical the whole circuit reads every nominal code window of both ranges, asserts the loss-of-signal flag after eight samples at zero input and releases it at code 2, follows a range change, and comes up from a supply ramp. The bias needs up to about 5 us from the start of a supply ramp to charge the tail gates and the coupling capacitors. The detector, bias and preamplifier are described in `doc/quosam_det.md`, the comparator in `doc/quosam_cmp.md`, the logic with its bench and flow in `doc/quosam_logic.md` and the model in `doc/quosam_model.md`. The datasheet, with the main curves, is `doc/datasheet.md`.
 
 ## Set-up and the two commands
 
