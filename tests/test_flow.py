@@ -74,14 +74,14 @@ def test_garbled_route_drc_fails():
 
 
 def test_klayout_drc_count():
-    text = case("flow_drc.lyrdb")
+    text = case("flow_drc_report.xml")
     assert flow.count_klayout_drc(text) == 2
     clean = text[:text.index(" <items>")] + " <items>\n </items>\n</report-database>\n"
     assert flow.count_klayout_drc(clean) == 0
 
 
 def test_garbled_klayout_drc_fails():
-    text = case("flow_drc.lyrdb")
+    text = case("flow_drc_report.xml")
     with pytest.raises(flow.FlowError, match="unreadable"):
         flow.count_klayout_drc(text[:len(text) // 2])
     with pytest.raises(flow.FlowError, match="no item list"):
