@@ -106,6 +106,14 @@ module quosam_logic_tb;
             sample(clean_word(0), what);
     endtask
 
+    // Seven samples at code 0 leave los low, and the eighth raises it.
+    task automatic count_to_eight(string after);
+        zeros(LOS_SAMPLES - 1, $sformatf("seven samples at code 0 %s", after));
+        check(los === 1'b0, $sformatf("los low at the seventh sample at code 0 %s", after));
+        zeros(1, $sformatf("eighth sample at code 0 %s", after));
+        check(los === 1'b1, $sformatf("los high at the eighth sample at code 0 %s", after));
+    endtask
+
     function automatic int pick(int bound);
         return int'($unsigned($random(seed)) % bound);
     endfunction
@@ -188,10 +196,7 @@ module quosam_logic_tb;
         // LOS ASSERTION
         sample(clean_word(3), "code 3 before the count");
         check(los === 1'b0, "los low at code 3");
-        zeros(LOS_SAMPLES - 1, "count to seven");
-        check(los === 1'b0, "los still low at the seventh sample at code 0");
-        zeros(1, "eighth sample at code 0");
-        check(los === 1'b1, "los high at the eighth sample at code 0");
+        count_to_eight("from code 3");
         zeros(5, "long run at code 0");
         check(los === 1'b1, "los held through a long run at code 0");
 
@@ -208,20 +213,14 @@ module quosam_logic_tb;
         zeros(LOS_SAMPLES - 1, "seven samples at code 0 before code 1");
         sample(clean_word(1), "code 1 after seven samples at code 0");
         check(los === 1'b0, "los low after seven samples at code 0 and one at code 1");
-        zeros(LOS_SAMPLES - 1, "seven samples at code 0 after code 1");
-        check(los === 1'b0, "los low at the seventh sample after a code-1 sample");
-        zeros(1, "eighth sample after code 1");
-        check(los === 1'b1, "los high at the eighth sample after a code-1 sample");
+        count_to_eight("after a code-1 sample");
 
         // RANGE CHANGE
         sample(clean_word(4), "code 4 before the range change");
         zeros(5, "count before the range change");
         sample(clean_word(3), "range change from code 0 to code 3 during the count");
         check(code === 3'd3 && los === 1'b0, "range change to code 3 during the count");
-        zeros(LOS_SAMPLES - 1, "seven samples at code 0 after the range change");
-        check(los === 1'b0, "range change restarted the count");
-        zeros(1, "eighth sample after the range change");
-        check(los === 1'b1, "los high at the eighth sample after the range change");
+        count_to_eight("after the range change");
         sample(clean_word(3), "range change from code 0 to code 3 with los high");
         check(code === 3'd3 && los === 1'b0, "range change to code 3 releases los");
         sample(clean_word(6), "range change from code 3 to code 6");
@@ -244,10 +243,7 @@ module quosam_logic_tb;
         zeros(5, "count before reset");
         reset_pulse("reset during the count");
         sample(clean_word(2), "code 2 after reset");
-        zeros(LOS_SAMPLES - 1, "seven samples at code 0 after reset");
-        check(los === 1'b0, "los low at the seventh sample after reset");
-        zeros(1, "eighth sample after reset");
-        check(los === 1'b1, "los high at the eighth sample after reset");
+        count_to_eight("after reset");
 
         // A reset held over falling edges keeps the outputs at their reset values.
         sample(clean_word(7), "code 7 before a long reset");
