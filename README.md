@@ -16,34 +16,34 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone at commit 0819c19, which ended SIGNOFF OPEN (its table is kept in `runs/signoff/table.md`). That run simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`), so every transistor figure is of the extracted core. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same extracted core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone at commit 0819c19, which ended SIGNOFF OPEN (its table is kept in `runs/signoff/table.md`). That run simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`), so every transistor figure is of the extracted core. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same extracted core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row. Every figure in the table is from that one run, commit 0819c19.
 
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.29 dB | 1.33 dB | 1.36 dB |
-| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.29 dB | 1.20 dB | 1.31 dB |
-| thresholds_h_error, worst of seven, range H | 1 dB | 0.31 dB | - | - |
-| thresholds_l_error, worst of seven, range L | 1 dB | 0.35 dB | - | - |
-| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
-| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us |
-| cin at 1 GHz | 250 fF | 237 fF | 243 fF | 233 fF |
-| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 92.5 uA | - | - |
-| codes_typical, code at each nominal window middle | 0 | 0 | - | - |
-| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 0 | 0 |
-| model_agreement, model against transistors on both code-1 thresholds | 0.5 dB | 0.21 dB | 0.23 dB | 0.19 dB |
-| logic_bench, failures of the self-checking logic bench | 0 | 0 | - | - |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | - | - |
-| flow_violations, routed logic | 0 | 0 | - | - |
-| flow_setup, slow and fast, 5 % derate | 0 ns or more | 39.86 ns | - | - |
-| flow_hold, slow and fast, 5 % derate | 0 ns or more | 0.23 ns | - | - |
-| flow_derate | 5 % or more | 5 % | - | - |
-| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 |
-| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 326.7 mV | 296.7 mV | 354.6 mV |
-| model_code1_h (own row), model's range H code 1 | 30.0 to 53.3 mV | 41.2 mV | 34.2 mV | 46.8 mV |
-| model_code1_l (own row), model's range L code 1 | 59.9 to 106.4 mV | 84.6 mV | 71.6 mV | 94.9 mV |
-| model_sweeps (own row), falling, skipped or unreached codes | 0 | 0 | 0 | 0 |
-| flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.06 dB | - | - |
-| noise_stretch (stretch) | 0.25 mV rms | 0.59 mV | 0.42 mV | 0.78 mV |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.29 dB | 1.33 dB | 1.36 dB | extracted core |
+| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.29 dB | 1.20 dB | 1.31 dB | extracted core |
+| thresholds_h_error, worst of seven, range H | 1 dB | 0.31 dB | - | - | extracted core |
+| thresholds_l_error, worst of seven, range L | 1 dB | 0.35 dB | - | - | extracted core |
+| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.59 mV | 0.42 mV | 0.78 mV | extracted core |
+| settle, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us | extracted core |
+| cin at 1 GHz | 250 fF | 237 fF | 243 fF | 233 fF | extracted core |
+| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 92.5 uA | - | - | extracted core |
+| codes_typical, code at each nominal window middle | 0 | 0 | - | - | extracted core |
+| function, order, missing codes, sine and PRBS7, LOS | 0 | 0 | 0 | 0 | extracted core |
+| model_agreement, model against transistors on both code-1 thresholds | 0.5 dB | 0.21 dB | 0.23 dB | 0.19 dB | model against the extracted core |
+| logic_bench, failures of the self-checking logic bench | 0 | 0 | - | - | RTL in Icarus |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | - | - | RTL in Icarus |
+| flow_violations, routed logic | 0 | 0 | - | - | routed logic |
+| flow_setup, slow and fast, 5 % derate | 0 ns or more | 39.86 ns | - | - | routed logic |
+| flow_hold, slow and fast, 5 % derate | 0 ns or more | 0.23 ns | - | - | routed logic |
+| flow_derate | 5 % or more | 5 % | - | - | routed logic |
+| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 | extracted core |
+| code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 326.7 mV | 296.7 mV | 354.6 mV | extracted core |
+| model_code1_h (own row), model's range H code 1 | 30.0 to 53.3 mV | 41.2 mV | 34.2 mV | 46.8 mV | model, block runs of the extracted core |
+| model_code1_l (own row), model's range L code 1 | 59.9 to 106.4 mV | 84.6 mV | 71.6 mV | 94.9 mV | model, block runs of the extracted core |
+| model_sweeps (own row), falling, skipped or unreached codes | 0 | 0 | 0 | 0 | model, block runs of the extracted core |
+| flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.06 dB | - | - | extracted core |
+| noise_stretch (stretch) | 0.25 mV rms | 0.59 mV | 0.42 mV | 0.78 mV | extracted core |
 
 | Row | Status |
 |---|---|
