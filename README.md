@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone at commit 0819c19, which ended SIGNOFF OPEN (its table is kept in `runs/signoff/table.md`). That run simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`), so every transistor figure is of the extracted core. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same extracted core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row. Every figure in the table is from that one run, commit 0819c19.
+The detector, bias and preamplifier are drawn in Magic Tcl and extracted (capacitance only); the ladder, comparators and logic are schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone at commit 0819c19, which ended SIGNOFF OPEN (its table is kept in `runs/signoff/table.md`). A second clean-clone run of `.ci/run` at commit fd7e4e3, after the sweeps, datasheet and review commits, ended SIGNOFF OPEN with the same values to the last digit. That run simulates the drawn blocks from their reduced extracted netlists (`doc/layout.md`), so every transistor figure is of the extracted core. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same extracted core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row. Every figure in the table is from that one run, commit 0819c19.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone with an empty HOME, at commit 0819c19; the verdict was SIGNOFF OPEN (code1_h_sigma and noise, both on the pending list)
+# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone with an empty HOME, at commit 0819c19; the verdict was SIGNOFF OPEN (code1_h_sigma and noise, both on the pending list); a second clean-clone run at fd7e4e3 gave the same values.csv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
