@@ -37,11 +37,12 @@ option sparse
 op
 let common = (v(pre_p) + v(pre_n)) / 2
 echo "common = $&common"
-noise v(pre_p,pre_n) vsrc dec $&points $&start $&stop
+* The last argument adds each device's output noise density to the noise1 plot.
+noise v(pre_p,pre_n) vsrc dec $&points $&start $&stop 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata chain_noise.txt onoise_spectrum
+wrdata chain_noise.txt all
 .endc
 
 .end

@@ -3,7 +3,7 @@ QUOSAM comparator 1 input-pair noise, integrated over the band, latch in prechar
 .param common = 0.9
 .param points = 40
 .param start = 1k
-.param stop = 5meg
+.param stop = 6meg
 .csparam points = {points}
 .csparam start = {start}
 .csparam stop = {stop}
@@ -23,14 +23,13 @@ xcmp vdd 0 clk inp cm cm cm q quosam_cmp
 set num_threads=1
 .include $ROOT/benches/probes.inc
 option sparse
-noise v(xcmp.$comparator_stage_p,xcmp.$comparator_stage_n) vin dec $&points $&start $&stop $&points
-setplot noise2
-let whole = inoise_total
-echo "whole = $&whole"
-foreach device $comparator_inputs
-  let pair = inoise_total.m.xcmp.{$device}.msky130_fd_pr__nfet_01v8
-  echo "pair_{$device} = $&pair"
-end
+* A dec sweep can stop short of its stop frequency, so the sweep runs past 5 MHz and the bench
+* integrates each device's density up to the band edge.
+noise v(xcmp.$comparator_stage_p,xcmp.$comparator_stage_n) vin dec $&points $&start $&stop 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_noise.txt all
 .endc
 
 .end

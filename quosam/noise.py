@@ -50,6 +50,81 @@ def integrate_density(freq, density, f_low, f_high):
     return math.sqrt(total)
 
 
+# NOISE BY DEVICE AND GROUP
+
+def device_densities(columns):
+    """Vector of each device's total output noise density in a noise1 plot, by instance path.
+
+    ngspice names a device's total onoise.<element> or onoise_<element>, and each of the device's
+    sources the same name with a suffix after a dot or an underscore. The element of a subcircuit
+    device is its letter and its path (m.xdet.xm1.msky130_fd_pr__nfet_01v8)."""
+    candidates = sorted(name for name in columns
+                        if name.lower().startswith("onoise") and name.lower() != "onoise_spectrum")
+    known = set(candidates)
+    densities = {}
+    for name in candidates:
+        if len(name) < 8 or name[6] not in "._":
+            raise MeasurementError(f"noise vector {name!r} is not named as a device's")
+        cuts = [index for index in range(7, len(name)) if name[index] in "._"]
+        if any(name[:index] in known for index in cuts):
+            continue
+        element = name[7:].lower()
+        path = element.split(".", 1)[1] if "." in element else element
+        if path in densities:
+            raise MeasurementError(f"two noise vectors for device {path}")
+        densities[path] = name
+    if not densities:
+        raise MeasurementError("no device noise vectors; the noise command needs its last argument")
+    return densities
+
+
+def assign_groups(paths, groups):
+    """Devices of each group, from (group, instance paths) in order, and the rest under other.
+
+    A path names a device or every device below an instance. One that names nothing fails, because
+    a device was renamed, and so does a device that falls in two groups."""
+    members = {name: [] for name, _ in groups}
+    if "other" in members:
+        raise MeasurementError("a group may not be called other")
+    owner = {}
+    for name, prefixes in groups:
+        if not prefixes:
+            raise MeasurementError(f"group {name} has no devices")
+        for prefix in prefixes:
+            prefix = prefix.lower()
+            found = [path for path in paths if path == prefix or path.startswith(prefix + ".")]
+            if not found:
+                raise MeasurementError(f"group {name}: no device at {prefix}")
+            for path in found:
+                if owner.get(path, name) != name:
+                    raise MeasurementError(f"{path} is in groups {owner[path]} and {name}")
+                owner[path] = name
+                if path not in members[name]:
+                    members[name].append(path)
+    members["other"] = [path for path in paths if path not in owner]
+    return members
+
+
+def input_density(device, input_total, output_total):
+    """A device's output noise density referred to the input by the total's own ratio."""
+    device = finite_array(device, "device density")
+    input_total = finite_array(input_total, "input density")
+    output_total = positive_array(output_total, "output density")
+    same_length(device, output_total, "device density", "output density")
+    same_length(input_total, output_total, "input density", "output density")
+    return device * input_total / output_total
+
+
+def split_check(powers, total, tolerance=0.01):
+    """Fail unless the groups' powers add up to the total power within the tolerance."""
+    total = positive(total, "total power")
+    added = sum(finite(value, f"power of {name}") for name, value in powers.items())
+    if abs(added / total - 1.0) > tolerance:
+        raise MeasurementError(f"groups add up to {added / total:.4f} of the total power, "
+                               f"not within {tolerance:.0%}")
+    return added / total
+
+
 def slope(a1, s1, a2, s2):
     a1, s1 = finite(a1, "a1"), finite(s1, "s1")
     a2, s2 = finite(a2, "a2"), finite(s2, "s2")

@@ -15,7 +15,8 @@ def _columns(header, name):
     return [index for index, column in enumerate(header) if column.lower() == wanted]
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names=None):
+    """Columns of a wrdata file by name, the scale first; names None reads every column."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -51,6 +52,9 @@ def read_wrdata(path, names):
     # ngspice writes a complex vector as two adjacent columns under one name,
     # so such a pair is returned as one complex array.
     result = {header[0]: table[:, 0]}
+    if names is None:
+        # A plot written whole repeats its scale as a vector, which is left out.
+        names = [name for name in dict.fromkeys(header[1:]) if name.lower() != header[0].lower()]
     for name in names:
         if name.lower() == header[0].lower():
             result[name] = table[:, 0]
@@ -92,3 +96,31 @@ def read_figures(text, names):
             raise MeasurementError(f"figure {name!r} printed with different values {values}")
         figures[name] = values[0]
     return figures
+
+
+SET_LINE = re.compile(r"^\s*set\s+(\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+
+def read_probes(path):
+    """Variables that an ngspice include file sets, a list in parentheses as a tuple of words."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    probes = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = SET_LINE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a set line: {line.strip()!r}")
+        name, value = match.groups()
+        if value.startswith("("):
+            if not value.endswith(")") or not value[1:-1].split():
+                raise MeasurementError(f"{path}:{number}: {name} is not a list of words")
+            value = tuple(value[1:-1].split())
+        elif not value or len(value.split()) != 1:
+            raise MeasurementError(f"{path}:{number}: {name} is not one word")
+        if name in probes:
+            raise MeasurementError(f"{path}:{number}: {name} is set twice")
+        probes[name] = value
+    return probes
