@@ -10,7 +10,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings flow sweeps datasheet-plots clean
 
-all: netlist logic layout reduced $(VENV)/bin/python
+all: netlist logic layout $(VENV)/bin/python
 
 include mk/logic.mk
 
@@ -36,7 +36,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
 # Magic's extraction gives one device a finger and a segment. The whole-circuit benches simulate
-# these netlists with fingers and segments merged, 9 times faster (quosam/reduce.py).
+# these netlists with fingers and segments merged, 9 times faster (quosam/reduce.py). They are
+# left out of all while the drawn blocks are simulated as schematics, because a layout that
+# is older than its schematic does not extract.
 reduced: $(LAYOUTS:%=build/reduced/%.spice)
 
 build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml quosam/reduce.py | $(VENV)/bin/python
