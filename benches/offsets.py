@@ -1,9 +1,9 @@
 import sys
 
-from quosam import MeasurementError, db_mv, power_law_threshold, read_figures, slope
+from quosam import MeasurementError, db_mv, read_figures, slope
 from quosam.bench import Corner, emit
 from quosam.chain import chain_staircase, operating_point
-from quosam.offsets import share_db
+from quosam.offsets import bracketed_threshold, share_db
 
 LOW, HIGH = 36.0, 44.0
 
@@ -17,15 +17,30 @@ def comparator_offset(corner, common):
 def main():
     corner = Corner()
     point = operating_point(corner, "static")
-    (low, high), (detector_low, detector_high) = chain_staircase(
-        corner, "conversion", [LOW, HIGH], hold=0.8e-6, first_hold=1.3e-6, detector=True)
     cmp_offset = comparator_offset(corner, point["common"])
-
-    # The comparator flips where the chain output equals the pair-0 level plus its own offset.
     chain_offset, tap0 = point["chain"], point["tap0"]
-    threshold = power_law_threshold(LOW, low, HIGH, high, chain_offset, tap0 + cmp_offset)
-    print(f"chain {chain_offset:+.3f} mV at zero input, {low:.3f} mV at {LOW} mV, "
-          f"{high:.3f} mV at {HIGH} mV; pair 0 at {tap0:.3f} mV")
+
+    # CONVERSION GAIN
+    # The comparator flips where the chain output equals the pair-0 level plus its own offset.
+    # A sample whose threshold lies outside 36 to 44 mV gets runs of its own around it, because
+    # the power law through two levels holds only near them.
+    runs = []
+
+    def conversion(amplitude_low, amplitude_high):
+        name = "conversion" if not runs else f"conversion_{len(runs) + 1}"
+        runs.append((amplitude_low, amplitude_high))
+        chain, detector = chain_staircase(corner, name, [amplitude_low, amplitude_high],
+                                          hold=0.8e-6, first_hold=1.3e-6, detector=True)
+        return chain[0], chain[1], detector[0], detector[1]
+
+    threshold, bottom, top, (low, high, detector_low, detector_high) = bracketed_threshold(
+        conversion, chain_offset, tap0 + cmp_offset, LOW, HIGH)
+    print(f"chain {chain_offset:+.3f} mV at zero input, {low:.3f} mV at {bottom:.2f} mV, "
+          f"{high:.3f} mV at {top:.2f} mV; pair 0 at {tap0:.3f} mV")
+    if len(runs) > 1:
+        tried = ", ".join(f"{first:.2f} to {second:.2f}" for first, second in runs)
+        print(f"threshold outside 36 to 44 mV, brackets run (mV): {tried}")
+    emit("brackets", len(runs))
     emit("code1_h_dbmv", db_mv(threshold))
     emit("code1_h_mv", threshold)
     emit("cmp_offset_mv", cmp_offset)
@@ -43,7 +58,7 @@ def main():
           f"{detector:+.3f} mV, preamplifier {preamp:+.3f} mV, ladder {ladder:+.3f} mV")
     shifts = {"detector": -detector, "preamp": -preamp, "ladder": ladder, "comparator": cmp_offset}
     for block, shift in shifts.items():
-        emit(f"{block}_share_db", share_db(LOW, low, HIGH, high, chain_offset, need, shift))
+        emit(f"{block}_share_db", share_db(bottom, low, top, high, chain_offset, need, shift))
 
 
 if __name__ == "__main__":
