@@ -71,9 +71,15 @@ check: all test
 bench: all
 	signoff sim signoff/quosam.toml $(BENCH) --corner $(CORNER)
 
+# The whole circuit's benches at typical: codes and flags, then start-up and supply steps.
+WHOLE_BENCHES := whole prbs7 startup startup_signal
+
 whole: all
-	signoff sim signoff/quosam.toml whole --corner typical
-	@grep -h -E '^(range|sine|prbs7|code|function)' build/signoff/quosam.sim.whole/spec/whole/typical/command.log
+	@for bench in $(WHOLE_BENCHES); do \
+	  signoff sim signoff/quosam.toml $$bench --corner typical || exit 1; \
+	  grep -h -E '^(range|sine|prbs7|code|function|hold|step|errors|level)' \
+	    build/signoff/quosam.sim.$$bench/spec/$$bench/typical/command.log; \
+	done
 
 # RECORDS
 records: dr2 design

@@ -1,20 +1,18 @@
 import math
 import sys
 
-from quosam import (MeasurementError, crossing, nominal_thresholds, read_figures, windows)
+from quosam import MeasurementError, crossing, nominal_thresholds, windows
 from quosam.bench import ROOT, Corner, emit
-from quosam.chain import RANGE_PAIRS, chain_staircase, step_for, tap_levels
-from quosam.stimulus import envelope, range_steps, sample_measures
+from quosam.chain import RANGE_PAIRS, chain_staircase, tap_levels
+from quosam.whole import check_codes, check_los, run_whole
 
 SINE = 200e6
 PRBS_RATE = 1.25e9
 TOP = 400.0
 # From 15.8 mV, so that a PRBS7 code-1 threshold 3 dB under the sine one is still crossed at slow_cold.
 STAIRCASE = [25.0 * 10 ** ((step - 4) / 20) for step in range(28)] + [TOP]
-START = 0.525e-6
 HOLD = 1.0e-6
 LOGIC = "build/logic/quosam_logic.vvp"
-LOS_SAMPLES = 8
 
 
 # CHAIN STAIRCASES
@@ -87,90 +85,6 @@ def sequence(middles):
     return plan
 
 
-def run_whole(corner, plan, name, deck, ramp_supply=False):
-    levels = [segment[0] for segment in plan]
-    holds = [segment[3] for segment in plan]
-    stop = START + sum(holds)
-    edges = [START + sum(holds[:index]) for index in range(len(holds))]
-    ranges = [(0.0, plan[0][1])]
-    ranges += [(edge, segment[1]) for edge, segment in zip(edges[1:], plan[1:])]
-    release = 1.2e-6 if ramp_supply else 150e-9
-    reads = [round(20e-9 + index * 100e-9, 12) for index in range(int((stop - 20e-9) / 100e-9) + 1)]
-    outputs = [("c0", "v(code0)"), ("c1", "v(code1)"), ("c2", "v(code2)"), ("l", "v(los)"),
-               ("v", "v(vdd)")]
-    data = {"stimulus.inc": envelope(levels, holds, start=START) + "\n" + range_steps(ranges),
-            "measures.inc": sample_measures(outputs, reads)}
-    parameters = {"frequency": f"{SINE:.6g}", "release": f"{release:.6g}",
-                  "step": step_for(SINE), "stop": f"{stop:.6g}"}
-    if ramp_supply:
-        parameters["supply_start"] = 0
-    log = corner.run_deck(name, deck, parameters, data)
-    names = [f"{kind}_{index}" for index in range(len(reads)) for kind, _ in outputs]
-    figures = read_figures(log, names)
-    samples = []
-    for index, time in enumerate(reads):
-        supply_now = figures[f"v_{index}"]
-        high = supply_now / 2
-        code = sum((1 << bit) * (figures[f"c{bit}_{index}"] > high) for bit in range(3))
-        samples.append((time, code, int(figures[f"l_{index}"] > high), supply_now))
-    return edges, samples, release
-
-
-def check_codes(plan, edges, samples):
-    """Codes at the last two reads of each segment against the expected code."""
-    wrong = 0
-    for segment, edge in zip(plan, edges):
-        level, range_name, expected, hold = segment
-        last = [sample for sample in samples if edge + hold - 200e-9 < sample[0] <= edge + hold]
-        seen = [sample[1] for sample in last]
-        if len(seen) != 2:
-            raise MeasurementError(f"segment at {edge * 1e6:.3f} us has {len(seen)} reads")
-        verdict = "ok" if all(code == expected for code in seen) else "WRONG"
-        print(f"range {range_name}, {level:6.1f} mV: code {seen[-1]}, expected {expected}, {verdict}")
-        if verdict != "ok":
-            wrong += 1
-    return wrong
-
-
-def check_los(samples, release):
-    """The flag against the specification, replayed on the codes the circuit gave."""
-    wrong = 0
-    flag, count = 1, 0
-    for time, code, los, _ in samples:
-        if time < release:
-            if los != 1 or code != 0:
-                print(f"{time * 1e6:.2f} us: in reset code {code} los {los}, expected 0 and 1")
-                wrong += 1
-            flag, count = 1, 0
-            continue
-        if code == 0:
-            count = min(count + 1, LOS_SAMPLES)
-            if count == LOS_SAMPLES:
-                flag = 1
-        else:
-            count = 0
-            if code >= 2:
-                flag = 0
-        if los != flag:
-            print(f"{time * 1e6:.2f} us: los {los} after code {code}, expected {flag}")
-            wrong += 1
-    return wrong
-
-
-def ramp_check(corner, middle):
-    """Supply ramp and reset with cell logic, at the middle of code 4 in range H."""
-    # The bias charges the tail gates and the coupling capacitors for about 5 us after the ramp.
-    plan = [(middle, "H", 4, 7.0e-6)]
-    edges, samples, release = run_whole(corner, plan, "ramp", "whole_cells.sp",
-                                        ramp_supply=True)
-    wrong = check_los([sample for sample in samples if sample[3] > 0.9 * corner.vdd], release)
-    final = [sample[1] for sample in samples[-3:]]
-    if any(code != 4 for code in final):
-        print(f"after the supply ramp the code ends at {final}, expected 4")
-        wrong += 1
-    return wrong
-
-
 def main():
     corner = Corner()
     # Icarus can hang rather than fail when the compiled logic is missing.
@@ -180,15 +94,13 @@ def main():
     taps = tap_levels(corner, "taps")
     function_errors = 0
 
-    # ORDER AND MISSING CODES, SINE AND PRBS7
+    # ORDER AND MISSING CODES, SINE
+    # The PRBS7 staircase is a bench of its own, prbs7.
     found, errors = pair_crossings(corner, "sine", SINE, taps)
     sine_middles, judged = judge_ranges("sine", found)
     function_errors += errors + judged
     # Range L code 7 is held to 380 mV, with the staircase top as a bound where it is not reached.
     emit("code7_l_mv", found[9] if found[9] is not None else STAIRCASE[-1])
-    found, errors = pair_crossings(corner, "prbs7", PRBS_RATE, taps)
-    _, judged = judge_ranges("prbs7", found)
-    function_errors += errors + judged
 
     # EVERY CODE THROUGH THE WHOLE CIRCUIT
     # Typical is held to the nominal windows; other corners to the windows found above.
@@ -209,7 +121,6 @@ def main():
         function_errors += check_los(samples, release)
         if not typical:
             function_errors += code_errors
-        function_errors += ramp_check(corner, middles["H"][4])
 
     if typical:
         if code_errors is None:

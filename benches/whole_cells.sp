@@ -2,6 +2,8 @@ QUOSAM whole circuit, logic as kit cells, 10 MHz clock, sine from 50 ohm
 
 .param frequency = 200e6
 .param supply_start = {vdd}
+.param supply_step = 0
+.param step_at = 1
 .param release = 150n
 .param step = 250p
 .param stop = 2.525u
@@ -14,8 +16,9 @@ QUOSAM whole circuit, logic as kit cells, 10 MHz clock, sine from 50 ohm
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
-* The circuit's supply ramps from supply_start over the first microsecond.
-vdd vdd 0 pwl(0 {supply_start} 1u {vdd})
+* The circuit's supply ramps from supply_start over the first microsecond, and steps by
+* supply_step with a 1 ns edge at step_at, which must come later.
+vdd vdd 0 pwl(0 {supply_start} 1u {vdd} {step_at} {vdd} {step_at + 1n} {vdd + supply_step})
 vbench bench 0 {vdd}
 
 * CLOCK THROUGH A KIT INVERTER

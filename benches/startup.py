@@ -1,0 +1,59 @@
+import sys
+
+from quosam import MeasurementError
+from quosam.bench import Corner, emit
+from quosam.chain import chain_staircase, tap_levels
+from quosam.whole import START, run_whole, window_middle, wrong_reads
+
+FREQUENCY = 200e6
+SEARCH = [45.0 * 10 ** (step / 20) for step in range(10)]
+CODE = 3
+SUPPLY_STEP = 0.05
+# The bias charges the tail gates and the coupling capacitors for about 5 us after the ramp.
+HOLD = 7.0e-6
+AFTER = 2.0e-6
+SETTLE = 2.0e-6
+
+
+def show(samples):
+    print("codes: " + " ".join(str(sample[1]) for sample in samples))
+    print("los:   " + " ".join(str(sample[2]) for sample in samples))
+
+
+def main():
+    corner = Corner()
+
+    # RAMP, HOLD AND SUPPLY STEP WITH NO INPUT
+    # Steps come 25 ns after a falling clock edge, as the levels do.
+    step_at = START + HOLD + 25e-9
+    plan = [(0.0, "H", 0, HOLD), (0.0, "H", 0, AFTER)]
+    _, samples, _ = run_whole(corner, plan, "quiet", "whole_cosim.sp", ramp_supply=True,
+                              supply_step=(step_at, SUPPLY_STEP))
+    show(samples)
+    end = START + HOLD
+    emit("hold_errors", wrong_reads(samples, end - 1.0e-6, end, 0, los=1))
+    emit("step_errors", wrong_reads(samples, step_at, end + AFTER, 0, los=1))
+
+    # SUPPLY STEP ON A CODE-3 LEVEL OF RANGE H
+    outputs = chain_staircase(corner, "window", SEARCH, frequency=FREQUENCY)
+    taps = tap_levels(corner, "window_taps")
+    level, edges = window_middle(SEARCH, outputs, taps, CODE)
+    print(f"code {CODE} window at {FREQUENCY / 1e6:.0f} MHz: {edges[0]:.2f} to {edges[1]:.2f} mV")
+    emit("level_mv", level)
+    step_at = START + SETTLE + 25e-9
+    plan = [(level, "H", CODE, SETTLE), (level, "H", CODE, AFTER)]
+    _, samples, _ = run_whole(corner, plan, "code3", "whole_cosim.sp",
+                              supply_step=(step_at, SUPPLY_STEP))
+    show(samples)
+
+    # A record with no limit. The three reads before the step count too, so that a level that
+    # never reached code 3 cannot read as steady.
+    emit("step_departures", wrong_reads(samples, step_at - 300e-9, START + SETTLE + AFTER, CODE))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as reason:
+        print(f"startup: {reason}", file=sys.stderr)
+        sys.exit(1)
