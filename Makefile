@@ -75,11 +75,11 @@ bench: all
 WHOLE_BENCHES := whole prbs7 startup startup_signal
 
 whole: all
-	@for bench in $(WHOLE_BENCHES); do \
-	  signoff sim signoff/quosam.toml $$bench --corner typical || exit 1; \
+	@status=0; for bench in $(WHOLE_BENCHES); do \
+	  signoff sim signoff/quosam.toml $$bench --corner typical || status=1; \
 	  grep -h -E '^(range|sine|prbs7|code|function|hold|step|errors|level)' \
-	    build/signoff/quosam.sim.$$bench/spec/$$bench/typical/command.log; \
-	done
+	    build/signoff/quosam.sim.$$bench/spec/$$bench/typical/command.log || status=1; \
+	done; exit $$status
 
 # RECORDS
 records: dr2 design
