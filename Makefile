@@ -73,9 +73,15 @@ check: all test
 bench: all
 	signoff sim signoff/quosam.toml $(BENCH) --corner $(CORNER)
 
+# The whole circuit's benches at typical: codes and flags, then start-up and supply steps.
+WHOLE_BENCHES := whole prbs7 startup startup_signal
+
 whole: all
-	signoff sim signoff/quosam.toml whole --corner typical
-	@grep -h -E '^(range|sine|prbs7|code|function)' build/signoff/quosam.sim.whole/spec/whole/typical/command.log
+	@status=0; for bench in $(WHOLE_BENCHES); do \
+	  signoff sim signoff/quosam.toml $$bench --corner typical || status=1; \
+	  grep -h -E '^(range|sine|prbs7|code|function|hold|step|errors|level)' \
+	    build/signoff/quosam.sim.$$bench/spec/$$bench/typical/command.log || status=1; \
+	done; exit $$status
 
 # RECORDS
 records: dr2 design
