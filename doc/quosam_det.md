@@ -64,4 +64,14 @@ The preamplifier is an NMOS pair with its bodies on their sources, two tails of 
 
 ## Mismatch
 
-The offsets bench at typical and 27 C, 30 fixed-seed samples, gives a code-1 sigma of 0.99 dB, with shares of 0.79 dB for the detector and replica, 0.30 dB for the preamplifier, 0.23 dB for the ladder and 0.30 dB for the comparator with its 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3, schematic). The ladder's share comes from the tail branch's PMOS mirror, which sets the ladder current against the preamplifier's degeneration; a larger mirror removed it but raised the detector's and preamplifier's shares by as much, because the same ntail line feeds the followers' sinks and the preamplifier's tails. The detector's share is mostly the rectifier: its idle-current mismatch is compared with a rectified fraction of a few percent, and that ratio does not depend on Rs. The second inverter's resistors were widened to 990 um2 because d2 idles I4 RL2, about 0.47 V, below vdd while carrying a 10 mV signal.
+The offsets bench at typical and 27 C, 30 fixed-seed samples, gives a code-1 sigma of 0.99 dB, with shares of 0.79 dB for the detector and replica, 0.30 dB for the preamplifier, 0.23 dB for the ladder and 0.30 dB for the comparator with its 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3, schematic). The ladder's share comes from the tail branch's PMOS mirror, which sets the ladder current against the preamplifier's degeneration; a larger mirror removed it but raised the detector's and preamplifier's shares by as much, because the same ntail line feeds the followers' sinks and the preamplifier's tails. The detector's share is not mostly the rectifier. The detector_offsets records bench draws each of the 30 samples, then simulates the mismatch of one group of devices at a time with the rest of the circuit nominal, and splits the variance of det_out - rep_out at zero input:
+
+| Group | sigma at det_out | share of the variance |
+|---|---|---|
+| rectifier pair (M1, M1r) | 1.05 mV | 42 % |
+| rest of the first stage (M2, M3, Rs, RL1, Rg) | 0.63 mV | 15 % |
+| second stage (M4, M5, RL2, Rs2) | 0.75 mV | 21 % |
+| follower and R-Cd (M6, M7, R6, R7) | 0.65 mV | 16 % |
+| all of it | 1.62 mV | |
+
+These come from `runs/design/detector_offsets_baseline.txt` (schematic, typical). The bias adds nothing that can be seen, because both sides take the same vb and ntail, and the groups add up to the whole offset within 0.02 mV sigma. The extracted core gave a similar split (rectifier pair about 41 %, rest of the first stage 11 %, second stage 32 %, follower and R-Cd 16 %, 1.40 mV at det_out). About 58 % of the variance is therefore added after the rectifier.
