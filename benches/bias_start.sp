@@ -1,6 +1,6 @@
 QUOSAM bias start-up from a supply ramp, with its loads on vb and ntail
 vdd vdd 0 pwl(0 0 1u {vdd})
-xbias vdd 0 vb ntail quosam_bias
+xbias vdd 0 vb ntail start quosam_bias
 
 * VB LOADS
 * Gate resistor, coupling MIM and both rectifier gates of the detector and of the replica, as kit devices.

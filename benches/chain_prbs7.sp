@@ -17,8 +17,8 @@ bsig src 0 v = v(amp) * v(bits)
 rsrc src tap 50
 
 * CHAIN
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_out rep_out quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 
 .option reltol=1e-4

@@ -3,8 +3,8 @@
 .include $ROOT/build/netlist/quosam_bias.spice
 .include $ROOT/build/netlist/quosam_preamp.spice
 vdd vdd 0 {vdd}
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_out rep_out quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 vtap tap 0 dc 0 ac 1
 .control

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 rsrc tap 0 50
 
 * BIAS AND DETECTOR
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_out rep_out quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_out rep_out quosam_det
 
 .control
 set num_threads=1

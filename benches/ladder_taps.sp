@@ -6,8 +6,8 @@ vlow range_h 0 0
 vhigh range_l 0 {vdd}
 
 * BIAS, REPLICA LEVEL AND LADDERS
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 0 vb ntail det_out rep_out quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 0 vb ntail start det_out rep_out quosam_det
 xlow vdd 0 range_h ntail rep_out lp0 lp1 lp2 lp3 lp4 lp5 lp6 ln0 ln1 ln2 ln3 ln4 ln5 ln6 quosam_ladder
 xhigh vdd 0 range_l ntail rep_out hp0 hp1 hp2 hp3 hp4 hp5 hp6 hn0 hn1 hn2 hn3 hn4 hn5 hn6 quosam_ladder
 

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vrange range_l 0 0
 
 * CHAIN AND LADDER
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_out rep_out quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 xlad vdd 0 range_l ntail rep_out p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 quosam_ladder
 rsrc tap 0 50

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 .include build/netlist/quosam_bias.spice
 .include build/netlist/quosam_det.spice
 .include build/netlist/quosam_cmp.spice
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_idle rep_idle quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_idle rep_idle quosam_det
 rsrc tap 0 50
 
 * DIFFERENTIAL DRIVE

@@ -5,8 +5,8 @@ QUOSAM preamplifier differential transfer at its real input level and load
 
 * SUPPLY AND NEIGHBOURS
 vdd vdd 0 {vdd}
-xbias vdd 0 vb ntail quosam_bias
-xdet vdd 0 tap vb ntail det_idle rep_idle quosam_det
+xbias vdd 0 vb ntail start quosam_bias
+xdet vdd 0 tap vb ntail start det_idle rep_idle quosam_det
 rsrc tap 0 50
 
 * DIFFERENTIAL DRIVE

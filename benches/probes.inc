@@ -28,16 +28,16 @@ set noise_detector_follower = ( xm6 xm7 xr6 xr7 )
 * quosam_det: the same groups of the replica side
 set noise_replica_rg = ( xr1r )
 set noise_replica_m1 = ( xm1r )
-set noise_replica_rs = ( xr2r )
-set noise_replica_rl1 = ( xr3r )
+set noise_replica_rs = ( xr2r xr2r2 )
+set noise_replica_rl1 = ( xr3r xr3r2 )
 set noise_replica_m3 = ( xm3r )
 set noise_replica_m2 = ( xm2r )
 set noise_replica_second_stage = ( xm4r xr4r xm5r xr5r )
-set noise_replica_follower = ( xm6r xm7r xr6r xr7r )
+set noise_replica_follower = ( xm6r xm7r xr6r xr7r xm8r )
 
 * quosam_det: the values that carry each device's mismatch, by group, in the instance xdet.
 * Every device of the cell is in one group; MIMs carry no DC offset and are left out.
 set detector_rectifier = ( @m.xdet.xm1.msky130_fd_pr__nfet_01v8[delvto] @m.xdet.xm1r.msky130_fd_pr__nfet_01v8[delvto] )
-set detector_first_stage = ( @m.xdet.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm2r.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm3.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm3r.msky130_fd_pr__nfet_01v8_lvt[delvto] @r.xdet.xr1.rbody[resistance] @r.xdet.xr1.rhead[resistance] @r.xdet.xr1r.rbody[resistance] @r.xdet.xr1r.rhead[resistance] @r.xdet.xr2.rbody[resistance] @r.xdet.xr2.rhead[resistance] @r.xdet.xr2r.rbody[resistance] @r.xdet.xr2r.rhead[resistance] @r.xdet.xr3.rbody[resistance] @r.xdet.xr3.rhead[resistance] @r.xdet.xr3r.rbody[resistance] @r.xdet.xr3r.rhead[resistance] )
+set detector_first_stage = ( @m.xdet.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm2r.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm3.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm3r.msky130_fd_pr__nfet_01v8_lvt[delvto] @r.xdet.xr1.rbody[resistance] @r.xdet.xr1.rhead[resistance] @r.xdet.xr1r.rbody[resistance] @r.xdet.xr1r.rhead[resistance] @r.xdet.xr2.rbody[resistance] @r.xdet.xr2.rhead[resistance] @r.xdet.xr2r.rbody[resistance] @r.xdet.xr2r.rhead[resistance] @r.xdet.xr2r2.rbody[resistance] @r.xdet.xr2r2.rhead[resistance] @r.xdet.xr3.rbody[resistance] @r.xdet.xr3.rhead[resistance] @r.xdet.xr3r.rbody[resistance] @r.xdet.xr3r.rhead[resistance] @r.xdet.xr3r2.rbody[resistance] @r.xdet.xr3r2.rhead[resistance] )
 set detector_second_stage = ( @m.xdet.xm4.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm4r.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdet.xm5.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm5r.msky130_fd_pr__nfet_01v8_lvt[delvto] @r.xdet.xr4.rbody[resistance] @r.xdet.xr4.rhead[resistance] @r.xdet.xr4r.rbody[resistance] @r.xdet.xr4r.rhead[resistance] @r.xdet.xr5.rbody[resistance] @r.xdet.xr5.rhead[resistance] @r.xdet.xr5r.rbody[resistance] @r.xdet.xr5r.rhead[resistance] )
-set detector_follower = ( @m.xdet.xm6.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm6r.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm7.msky130_fd_pr__nfet_01v8[delvto] @m.xdet.xm7r.msky130_fd_pr__nfet_01v8[delvto] @r.xdet.xr6.rbody[resistance] @r.xdet.xr6.rhead[resistance] @r.xdet.xr6r.rbody[resistance] @r.xdet.xr6r.rhead[resistance] @r.xdet.xr7.rbody[resistance] @r.xdet.xr7.rhead[resistance] @r.xdet.xr7r.rbody[resistance] @r.xdet.xr7r.rhead[resistance] )
+set detector_follower = ( @m.xdet.xm6.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm6r.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdet.xm7.msky130_fd_pr__nfet_01v8[delvto] @m.xdet.xm7r.msky130_fd_pr__nfet_01v8[delvto] @r.xdet.xr6.rbody[resistance] @r.xdet.xr6.rhead[resistance] @r.xdet.xr6r.rbody[resistance] @r.xdet.xr6r.rhead[resistance] @r.xdet.xr7.rbody[resistance] @r.xdet.xr7.rhead[resistance] @r.xdet.xr7r.rbody[resistance] @r.xdet.xr7r.rhead[resistance] @m.xdet.xm8r.msky130_fd_pr__nfet_01v8_lvt[delvto] )

@@ -1,8 +1,8 @@
 .subckt quosam_front vdd vss tap range_l clk therm0 therm1 therm2 therm3 therm4 therm5 therm6
 
 * BIAS AND DETECTOR
-xbias vdd vss vb ntail quosam_bias
-xdet vdd vss tap vb ntail det_out rep_out quosam_det
+xbias vdd vss vb ntail start quosam_bias
+xdet vdd vss tap vb ntail start det_out rep_out quosam_det
 xpre vdd vss det_out rep_out ntail pre_p pre_n quosam_preamp
 xlad vdd vss range_l ntail rep_out refp0 refp1 refp2 refp3 refp4 refp5 refp6
 + refn0 refn1 refn2 refn3 refn4 refn5 refn6 quosam_ladder

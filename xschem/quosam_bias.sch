@@ -9,6 +9,7 @@ C {iopin.sym} -560 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -440 0 0 {name=p2 lab=vss}
 C {opin.sym} -460 -400 0 0 {name=p3 lab=vb}
 C {opin.sym} -460 -360 0 0 {name=p4 lab=ntail}
+C {opin.sym} -460 -320 0 0 {name=p5 lab=start}
 T {LEVEL BRANCH, DIODE STACK FED THROUGH RL1} 0 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l_M1_S lab=vdd}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 720 -50 0 1 {name=l_M6_S lab=vdd}
 C {lab_pin.sym} 680 -20 0 0 {name=l_M6_G lab=pd}
 C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vb}
 C {lab_pin.sym} 720 -20 0 1 {name=l_M6_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=112 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l_M7_D lab=vb}
 C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vb}
 C {lab_pin.sym} 720 150 0 1 {name=l_M7_S lab=s1}
@@ -72,10 +73,10 @@ C {lab_pin.sym} 700 230 0 1 {name=l_R4_P lab=s1}
 C {lab_pin.sym} 700 290 0 1 {name=l_R4_M lab=vss}
 C {lab_pin.sym} 680 260 0 0 {name=l_R4_B lab=vss}
 T {Rs copy 100k} 760 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l_C1_P lab=vb}
 C {lab_pin.sym} 700 430 0 1 {name=l_C1_M lab=vss}
-T {vb filter 2 pF} 760 390 0 0 0.2 0.2 {}
+T {vb filter 10 pF, because the slow replica no longer cancels the noise of vb above 30 kHz} 760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 540 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 510 0 1 {name=l_M14_S lab=vdd}
 C {lab_pin.sym} 680 540 0 0 {name=l_M14_G lab=vss}
@@ -168,3 +169,50 @@ C {lab_pin.sym} 1380 1240 0 0 {name=l_M19_G lab=nst}
 C {lab_pin.sym} 1420 1270 0 1 {name=l_M19_S lab=ntail}
 C {lab_pin.sym} 1420 1240 0 1 {name=l_M19_B lab=vss}
 T {charges the 20 pF of tail gates, then off} 1460 1230 0 0 0.2 0.2 {}
+T {START SIGNAL} 2100 -560 0 0 0.4 0.4 {}
+T {start stays high until both start-ups have released and then about 15 us more, while vb and ntail creep to their final values} 2100 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -440 0 0 {name=M20 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 1 {name=l_M20_S lab=nc}
+C {lab_pin.sym} 2080 -440 0 0 {name=l_M20_G lab=nsb}
+C {lab_pin.sym} 2120 -410 0 1 {name=l_M20_D lab=nr}
+C {lab_pin.sym} 2120 -440 0 1 {name=l_M20_B lab=vdd}
+T {vb start-up released} 2160 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M21 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l_M21_S lab=nr}
+C {lab_pin.sym} 2080 -300 0 0 {name=l_M21_G lab=nst}
+C {lab_pin.sym} 2120 -270 0 1 {name=l_M21_D lab=run}
+C {lab_pin.sym} 2120 -300 0 1 {name=l_M21_B lab=vdd}
+T {ntail start-up released} 2160 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -440 0 0 {name=M26 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -470 0 1 {name=l_M26_S lab=vdd}
+C {lab_pin.sym} 1780 -440 0 0 {name=l_M26_G lab=pb}
+C {lab_pin.sym} 1820 -410 0 1 {name=l_M26_D lab=nc}
+C {lab_pin.sym} 1820 -440 0 1 {name=l_M26_B lab=vdd}
+T {30 nA from the tail branch charges run, the delay} 1620 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -160 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -190 0 1 {name=l_M22_D lab=run}
+C {lab_pin.sym} 2080 -160 0 0 {name=l_M22_G lab=nsb}
+C {lab_pin.sym} 2120 -130 0 1 {name=l_M22_S lab=vss}
+C {lab_pin.sym} 2120 -160 0 1 {name=l_M22_B lab=vss}
+T {vb start-up active} 2160 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -20 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -50 0 1 {name=l_M23_D lab=run}
+C {lab_pin.sym} 2080 -20 0 0 {name=l_M23_G lab=nst}
+C {lab_pin.sym} 2120 10 0 1 {name=l_M23_S lab=vss}
+C {lab_pin.sym} 2120 -20 0 1 {name=l_M23_B lab=vss}
+T {ntail start-up active} 2160 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 120 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 90 0 1 {name=l_C3_P lab=run}
+C {lab_pin.sym} 2100 150 0 1 {name=l_C3_M lab=vss}
+T {0.5 pF} 2160 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=M24 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 230 0 1 {name=l_M24_S lab=vdd}
+C {lab_pin.sym} 2080 260 0 0 {name=l_M24_G lab=run}
+C {lab_pin.sym} 2120 290 0 1 {name=l_M24_D lab=start}
+C {lab_pin.sym} 2120 260 0 1 {name=l_M24_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M25 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l_M25_D lab=start}
+C {lab_pin.sym} 2080 400 0 0 {name=l_M25_G lab=run}
+C {lab_pin.sym} 2120 430 0 1 {name=l_M25_S lab=vss}
+C {lab_pin.sym} 2120 400 0 1 {name=l_M25_B lab=vss}
+T {inverter, long so the slow edge of run draws little, start drives the replica filter bypass} 2160 390 0 0 0.2 0.2 {}

@@ -23,5 +23,8 @@ T {vb} 75 34 0 1 0.15 0.15 {}
 L 4 100 60 80 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=ntail dir=out}
 T {ntail} 75 54 0 1 0.15 0.15 {}
+L 4 100 80 80 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=start dir=out}
+T {start} 75 74 0 1 0.15 0.15 {}
 T {@symname} -40 -50 0 0 0.2 0.2 {}
 T {@name} -40 -36 0 0 0.2 0.2 {}
