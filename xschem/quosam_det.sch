@@ -60,34 +60,34 @@ C {lab_pin.sym} 0 650 0 1 {name=l_C3_P lab=d1}
 C {lab_pin.sym} 0 710 0 1 {name=l_C3_M lab=vdd}
 T {C1 0.1 pF, with the p-well of M3 on d1 keeps RF out of the second inverter, returned to vdd because d1 follows vdd} 60 670 0 0 0.2 0.2 {}
 T {DETECTOR, SECOND INVERTER AND FOLLOWER} 700 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=0.35 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=M4 L=0.35 W=50 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l_M4_S lab=vdd}
 C {lab_pin.sym} 680 -440 0 0 {name=l_M4_G lab=d1}
 C {lab_pin.sym} 720 -410 0 1 {name=l_M4_D lab=p3}
 C {lab_pin.sym} 720 -440 0 1 {name=l_M4_B lab=vdd}
-T {inverter PMOS, W/L 114 so it stays a switch against RL2 at 0.65 V of gate drive at slow_cold} 760 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=2.82 L=704.4 model=res_high_po spiceprefix=X mult=1}
+T {inverter PMOS, W/L 143 so it stays a switch against RL2 at 0.65 V of gate drive at slow_cold} 760 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=R4 W=3.525 L=704.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l_R4_P lab=p3}
 C {lab_pin.sym} 700 -270 0 1 {name=l_R4_M lab=d2}
 C {lab_pin.sym} 680 -300 0 0 {name=l_R4_B lab=vss}
-T {RL2 81k, 2000 um2 because d2 idles I4 RL2 below vdd against a 10 mV signal, same drop at twice the current for noise} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=320 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {RL2 65k, 2500 um2 because d2 idles I4 RL2 below vdd against a 10 mV signal, same drop at 2.5 times the current for noise} 760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=M5 L=4 W=400 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -190 0 1 {name=l_M5_D lab=d2}
 C {lab_pin.sym} 680 -160 0 0 {name=l_M5_G lab=d1}
 C {lab_pin.sym} 720 -130 0 1 {name=l_M5_S lab=s4}
 C {lab_pin.sym} 720 -160 0 1 {name=l_M5_B lab=s4}
-T {edge device, four level-branch copies, starved by the signal, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=2.82 L=671.8 model=res_high_po spiceprefix=X mult=1}
+T {edge device, five level-branch copies, starved by the signal, body on source in deep n-well} 760 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -20 0 0 {name=R5 W=3.525 L=671.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -50 0 1 {name=l_R5_P lab=s4}
 C {lab_pin.sym} 700 10 0 1 {name=l_R5_M lab=vss}
 C {lab_pin.sym} 680 -20 0 0 {name=l_R5_B lab=vss}
-T {Rs2 78k, 1900 um2, a quarter of the copy in the bias, gain RL2 over Rs2, 8 uA set by resistors} 760 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 120 0 0 {name=M6 L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Rs2 62k, 2400 um2, a fifth of the copy in the bias, gain RL2 over Rs2, 10 uA set by resistors} 760 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 120 0 0 {name=M6 L=6 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l_M6_D lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
 C {lab_pin.sym} 720 150 0 1 {name=l_M6_S lab=fs}
 C {lab_pin.sym} 720 120 0 1 {name=l_M6_B lab=fs}
-T {follower, 640 um2 for matching at W/L 40 for a low Vgs, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
+T {follower, 600 um2 for matching, W/L 17 keeps det_out at 0.68 V at slow_cold for the preamplifier window, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=12 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l_M7_D lab=fs}
 C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}
@@ -157,25 +157,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 680 0 0 {name=C3r model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 1400 650 0 1 {name=l_C3r_P lab=d1r}
 C {lab_pin.sym} 1400 710 0 1 {name=l_C3r_M lab=vdd}
 T {REPLICA, SECOND INVERTER AND FOLLOWER} 2100 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M4r L=0.35 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {second inverter at 0.4 of the detector's, whose noise the filter removes} 2100 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M4r L=0.35 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l_M4r_S lab=vdd}
 C {lab_pin.sym} 2080 -440 0 0 {name=l_M4r_G lab=d1r}
 C {lab_pin.sym} 2120 -410 0 1 {name=l_M4r_D lab=p3r}
 C {lab_pin.sym} 2120 -440 0 1 {name=l_M4r_B lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=2.82 L=704.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -300 0 0 {name=R4r W=1.41 L=704.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -330 0 1 {name=l_R4r_P lab=p3r}
 C {lab_pin.sym} 2100 -270 0 1 {name=l_R4r_M lab=d2r}
 C {lab_pin.sym} 2080 -300 0 0 {name=l_R4r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=M5r L=4 W=320 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=M5r L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -190 0 1 {name=l_M5r_D lab=d2r}
 C {lab_pin.sym} 2080 -160 0 0 {name=l_M5r_G lab=d1r}
 C {lab_pin.sym} 2120 -130 0 1 {name=l_M5r_S lab=s4r}
 C {lab_pin.sym} 2120 -160 0 1 {name=l_M5r_B lab=s4r}
-C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=2.82 L=671.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -20 0 0 {name=R5r W=1.41 L=671.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -50 0 1 {name=l_R5r_P lab=s4r}
 C {lab_pin.sym} 2100 10 0 1 {name=l_R5r_M lab=vss}
 C {lab_pin.sym} 2080 -20 0 0 {name=l_R5r_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 120 0 0 {name=M6r L=4 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 120 0 0 {name=M6r L=6 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 90 0 1 {name=l_M6r_D lab=vdd}
 C {lab_pin.sym} 2080 120 0 0 {name=l_M6r_G lab=d2r}
 C {lab_pin.sym} 2120 150 0 1 {name=l_M6r_S lab=fsr}
