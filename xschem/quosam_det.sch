@@ -87,7 +87,7 @@ C {lab_pin.sym} 720 90 0 1 {name=l_M6_D lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l_M6_G lab=d2}
 C {lab_pin.sym} 720 150 0 1 {name=l_M6_S lab=fs}
 C {lab_pin.sym} 720 120 0 1 {name=l_M6_B lab=fs}
-T {follower, 600 um2 for matching, W/L 17 keeps det_out at 0.68 V at slow_cold for the preamplifier window, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
+T {follower, 600 um2 for matching, W/L 17 keeps det_out at 0.66 V at slow_cold for the preamplifier window, gate capacitance bootstrapped, body on source} 760 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M7 L=12 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l_M7_D lab=fs}
 C {lab_pin.sym} 680 260 0 0 {name=l_M7_G lab=ntail}

@@ -4,7 +4,22 @@
 
 The detector and the replica are each two cascaded CMOS inverters. In the first inverter the NMOS rectifier M1 sits at the edge of turn-on, with its gate AC-coupled to the tap through Cc and held at vb through Rg. Its PMOS M2 shares the gate, is strongly on and feeds the load: RL1 in series with the NMOS diode M3, which only shifts the level. The second inverter takes d1 on both gates. Its NMOS M5 idles at the edge of turn-on over Rs2, and its PMOS M4 is a switch in series with RL2. The second stage is current-starved: a larger amplitude pulls d1 down, M5 carries less, and d2 rises toward vdd. A source follower with its body on its source moves d2 down to the preamplifier's input range and drives the R-Cd filter.
 
-The replica is the same circuit with Cc tied to vss, drawn beside the detector so that the two can later share a common-centroid row. Only its output filter differs: 150k and 2 pF instead of 60k and 0.29 pF. The replica carries no signal, so its noise can be filtered to 0.5 MHz without slowing the chain.
+The replica is the same circuit with Cc tied to vss, drawn beside the detector so that the two can later share a common-centroid row. Its first inverter is a scaled copy, with devices twice as wide and RL1 and Rs each made of two units in parallel, so it runs at twice the current at the same levels and its mismatch counts half. Its second inverter is a copy at 0.4 of the detector's current, because the detector's own was raised for noise and the replica's noise is filtered anyway. The replica carries no signal, so its output filter is slow: R7r is 1M, with 3.5 pF to vss and 2.9 pF to vdd, a pole near 27 kHz. det_out follows a supply step by 0.415 of it, so rep_out must too; the capacitor to vdd is 0.41 of all the capacitance on rep_out, the preamplifier's and the ladder's gates included, and rep_out steps with vdd at once. While the bias starts, an NMOS switch gated by the bias's start signal shorts R7r, so that the replica follows its follower without the 6 us delay.
+
+| Device | Detector | Replica | Reason |
+|---|---|---|---|
+| Cc | 27.4 x 27.4 um MIM | the same, to vss | input capacitance |
+| M1 | nfet_01v8 112/0.5 | 224/0.5 | 56 um2 within the input capacitance |
+| Cs (C2) | 45 x 45 um MIM, 4 pF | the same | grounds s1 against Cgs at 1 GHz |
+| M2, RL1 | pfet_01v8_lvt 4/0.35, 200k | 8/0.35, two 200k in parallel | scaled copy |
+| M3, C1 | nfet_01v8_lvt 160/4, 0.1 pF to vdd | 320/4, the same | C1 returned to vdd, as d1 follows vdd |
+| M4, RL2 | pfet_01v8_lvt 50/0.35, 65k (W 3.525) | 20/0.35, 162k (W 1.41) | same drops, 2.5 times the current for noise |
+| M5, Rs2 | nfet_01v8_lvt 400/4, 62k (W 3.525) | 160/4, 155k (W 1.41) | |
+| M6 | nfet_01v8_lvt 100/6 | the same | 600 um2 for matching, W/L 17 holds det_out at 0.66 V at slow_cold |
+| M7, R6 | nfet_01v8 36/12, 27k | the same | three ntail units |
+| R-Cd | 60k, 0.29 pF | 1M, 3.5 pF to vss, 2.9 pF to vdd, bypass 1/0.5 | |
+
+The currents at typical are 2.08 uA in the detector's first inverter, 10.08 uA in its second and 3.55 uA in its follower, and 4.17, 4.03 and 3.55 uA in the replica's. Detector and replica draw 27.45 uA and the bias 10.57 uA, 38.0 uA together (`signoff sim benches/records.toml detector_currents --corner typical`, schematic).
 
 We coupled the inverters in voltage, the second of the two ways that the review allows (the first inverter's idle drop tracks the second inverter's gate-source voltage through the bias). The mirror coupling was tried first and failed on mismatch (see `failures/mirror-coupling.md`). The level branch of the bias holds copies of M2, RL1, M3, M5 and Rs2 in one string from vdd to vss, so its current is (vdd - V_M2 - Vgs_M3 - Vgs_M5) / (RL1 + Rs2). A copy of that current feeds the rectifier's bias diode. The rectifier then idles at the branch current, and d1 sits where M5 carries the same current. That current rises with supply and temperature, like the first cut's idle current, and it is what cancels most of the rise of the rectified fraction at cold (DR-13).
 
@@ -18,13 +33,13 @@ Each chain of levels from vdd to vss holds two gate-source drops of low-Vt devic
 | d1, gate of M4 and M5 | 1.014 V | 0.896 V |
 | s4, M5 source over Rs2 | 0.62 V | 0.45 V |
 | d2 | 1.14 V | 1.14 V |
-| detector output, after the follower | 0.75 V | 0.68 V |
-| preamplifier sources | 0.34 V | 0.21 V |
-| vb | 0.72 V | 0.72 V |
+| detector output, after the follower | 0.73 V | 0.66 V |
+| preamplifier sources | 0.32 V | 0.19 V |
+| vb | 0.73 V | 0.73 V |
 
-The typical column is from `runs/design/levels_typical.txt` and the slow_cold column from `runs/design/levels_slow_cold.txt`, both schematic runs of the levels bench in `benches/records.toml`. At slow_cold M4 still has 0.72 V of gate drive, which with W/L 57 keeps it a switch (`failures/second-inverter-switch.md`).
+The typical column is from `runs/design/levels_typical.txt` and the slow_cold column from `runs/design/levels_slow_cold.txt`, both schematic runs of the levels bench in `benches/records.toml`. At slow_cold M4 still has 0.72 V of gate drive, which with W/L 143 in the detector and 57 in the replica keeps it a switch against RL2 (`failures/second-inverter-switch.md`). The follower is narrow on purpose: with W/L 40 at L = 4 um det_out idled 24 mV higher at slow_cold, and the preamplifier's input window then compressed the chain to a slope of 0.71 at 318 mV.
 
-The first inverter's output must hold its whole range (DR-12). At slow_cold, d1 moves by -11.8 mV at 40 mV and by -427 mV at 400 mV, and the rectifier keeps 0.12 V from drain to source at 400 mV (same runs). The second inverter's output d2 can rise by its idle I4 RL2 before M5 runs dry, 0.47 V at slow_cold, and 400 mV uses 83 % of that. This bounds the detector's swing at the top by a bias current times a resistor.
+The first inverter's output must hold its whole range (DR-12). At slow_cold, d1 moves by -12.7 mV at 40 mV and by -443 mV at 400 mV, and the rectifier keeps 0.10 V from drain to source at 400 mV (same runs). The larger Cs raised the first stage's output by about 9 % at 40 mV and 4 % at 400 mV, which takes most of the 5 % that DR-26 allows, so RL1 stays at 200k. A 210k RL1 was tried: the fall at 400 mV grew to 461 mV, the rectifier kept only 78 mV and s4 fell to 52 mV. The second inverter's output d2 can rise by its idle I4 RL2 before M5 runs dry, 0.47 V at slow_cold, and 400 mV uses 85 % of that. This bounds the detector's swing at the top by a bias current times a resistor.
 
 ## Chain over corners
 
@@ -32,31 +47,47 @@ The chain (bias, detector and preamplifier) was run as one 1 GHz staircase from 
 
 | Figure | slow_cold | fast_hot |
 |---|---|---|
-| pair 0 crossed at | 33.6 mV (-1.5 dB) | 45.0 mV (+1.0 dB) |
-| pair 3 crossed at | 68.1 mV (-1.4 dB) | 89.2 mV (+1.0 dB) |
-| pair 9 crossed at | 297.0 mV | 340.5 mV |
-| chain slope from 285 to 359 mV | 1.00 dB/dB | 1.33 dB/dB |
+| pair 0 crossed at | below the first step (31.7 mV, -2.0 dB, from the thresholds bench) | 42.3 mV (+0.5 dB) |
+| pair 3 crossed at | 64.2 mV (-1.9 dB) | 84.8 mV (+0.5 dB) |
+| pair 9 crossed at | 283.2 mV | 330.3 mV |
+| chain slope from 285 to 359 mV | 0.97 dB/dB | 1.31 dB/dB |
 
-Both ranges keep code 7 below 380 mV, and the slope at 318 mV is above 0.75 at both corners. The code-1 errors are inside the 2.5 dB limit and the plan's 2.0 dB target, with slow_cold nearer the edge. The tail branch's temperature law has not been reshaped for the new detector yet, so the taps move only a few tenths of a dB between corners (`runs/dr2/table.md`).
+Both ranges keep code 7 below 380 mV, and the slope at 318 mV is above 0.75 at both corners. Every crossing sits about 0.4 dB lower than before the larger Cs, because the chain gives 7 % more at 40 mV and the ladder has not been refitted. The thresholds bench puts all seven range H thresholds 0.32 to 0.39 dB low at typical and range H code 1 2.02 dB low at slow_cold (`signoff sim signoff/quosam.toml thresholds --corner typical` and `--corner slow_cold`, schematic). The refit at typical brings slow_cold back to about 1.6 dB. The tail branch's temperature law has not been reshaped for the new detector yet, so the taps move only a few tenths of a dB between corners (`runs/dr2/table.md`).
 
 ## Settling
 
-One 200 MHz step from zero to 113 mV and back at slow_cold, with the whole front clocked and the comparators loading the preamplifier (`runs/design/node_step_slow_cold.txt`, node_step bench, schematic):
+One 200 MHz step from zero and back at slow_cold, with the whole front clocked and the comparators loading the preamplifier (`runs/design/node_step_slow_cold.txt`, node_step bench, schematic):
 
 | Node | 63 % up | 95 % up | 63 % down | 95 % down |
 |---|---|---|---|---|
-| d1 (first inverter) | 19 ns | 369 ns | 39 ns | 374 ns |
-| d2 (second inverter) | 109 ns | 424 ns | 124 ns | 439 ns |
-| detector output (after R-Cd) | 164 ns | 589 ns | 189 ns | 614 ns |
-| preamplifier output | 259 ns | 704 ns | 284 ns | 729 ns |
+| d1 (first inverter) | 14 ns | 29 ns | 44 ns | 84 ns |
+| d2 (second inverter) | 89 ns | 119 ns | 124 ns | 164 ns |
+| detector output (after R-Cd) | 139 ns | 164 ns | 174 ns | 219 ns |
+| preamplifier output | 234 ns | 339 ns | 279 ns | 364 ns |
 
-The chain reaches 63 % in under 0.3 us at slow_cold (DR-11, DR-14), but the last few percent take longer. d1 itself gets to 63 % in 19 ns and then creeps for about 0.35 us. We have not traced that tail yet; the rectified gate charge leaking through Rg (Cc Rg is 0.14 us, see `failures/gate-charge-tail.md`) is one candidate. The preamplifier's pole is its 75k load against the seven comparators' gates.
+The chain reaches 95 % in 0.36 us at slow_cold (DR-11, DR-14), and the settle bench gives 0.595 us there (`signoff sim signoff/quosam.toml settle --corner slow_cold`, schematic). The slow creep of d1 that the first version showed for about 0.35 us is gone since Cs was made four times larger and C1 was returned to vdd. The preamplifier's pole is its 75k load against the seven comparators' gates.
 
 ## Bias
 
-The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives vb behind a 2 pF MIM. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
+The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives vb behind a 10 pF MIM. The filter was 2 pF while the replica cancelled the noise of vb. Behind the slow replica filter that noise reaches the output in full, mostly from the PMOS mirror, so the pole was moved to about 130 kHz (`failures/replica-filter-bias-noise.md`). Running that branch at half the current to save 2 uA raised the noise by 3 dB and was undone. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
 
-The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold, and vb reached 0.69 V (0.72 V) at 3.2 and 3.7 us (design runs of the front, not kept). The whole bench holds its supply-ramp segment for 7 us.
+The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold in the first version (design runs of the front, not kept). With the 10 pF filter vb takes about 6 us to reach 0.70 V at typical. The whole bench holds its supply-ramp segment for 7 us.
+
+Both start-ups let go below their nodes' final values, and the rest is charged by the bias currents. The bias therefore exports a start signal that stays high until both start-ups have released and then for a fixed delay, while a 30 nA copy of the tail-branch current charges 0.5 pF on the node run. An inverter of long devices turns run into start, so its slow edge draws little. In operation start is low and draws nothing.
+
+## Replica filter, supply step and start-up
+
+Two records benches check the slow replica filter at typical with no input, the whole chain with its ladder as load and the estimated wire loads. Both are schematic runs.
+
+| Case | Figure | Result |
+|---|---|---|
+| +50 mV supply step, 1 ns edge | det_out - rep_out, highest and lowest | +6.0 mV, -19.4 mV |
+| | chain output, highest, against tap pair 0 | 12.5 mV against 20.1 mV |
+| 1 us supply ramp from zero | start falls (bypass opens) | 12.1 us |
+| | rep_out at that moment, from its final value | -1.3 mV |
+| | chain output after it, highest, against tap pair 0 | 2.3 mV against 19.8 mV |
+
+The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`).
 
 ## Preamplifier
 
@@ -64,14 +95,38 @@ The preamplifier is an NMOS pair with its bodies on their sources, two tails of 
 
 ## Mismatch
 
-The offsets bench at typical and 27 C, 30 fixed-seed samples, gives a code-1 sigma of 0.99 dB, with shares of 0.79 dB for the detector and replica, 0.30 dB for the preamplifier, 0.23 dB for the ladder and 0.30 dB for the comparator with its 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3, schematic). The ladder's share comes from the tail branch's PMOS mirror, which sets the ladder current against the preamplifier's degeneration; a larger mirror removed it but raised the detector's and preamplifier's shares by as much, because the same ntail line feeds the followers' sinks and the preamplifier's tails. The detector's share is not mostly the rectifier. The detector_offsets records bench draws each of the 30 samples, then simulates the mismatch of one group of devices at a time with the rest of the circuit nominal, and splits the variance of det_out - rep_out at zero input:
+The offsets bench gives a code-1 sigma of 0.637 dB at 27 C and 0.655 dB at 85 C, with shares of 0.53 and 0.54 dB for the detector and replica, 0.31 and 0.30 dB for the preamplifier, 0.22 and 0.20 dB for the ladder and 0.28 and 0.31 dB for comparator 1 (`signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27,85`, schematic). Before this round the schematic gave 0.99 dB at 27 C with 0.79 dB from the detector and replica (`runs/attempts/code1_h_sigma.md`, attempt 3). The ladder's share comes from the tail branch's PMOS mirror, which sets the ladder current against the preamplifier's degeneration; a larger mirror removed it but raised the detector's and preamplifier's shares by as much, because the same ntail line feeds the followers' sinks and the preamplifier's tails.
 
-| Group | sigma at det_out | share of the variance |
+The detector_offsets records bench splits the detector's own offset. It draws each of the 30 samples, then simulates the mismatch of one group of devices at a time with the rest of the circuit nominal, and reports the spread of det_out - rep_out at zero input for each group (`scripts/offset_split.py`):
+
+| Group | sigma before | sigma now | share now |
+|---|---|---|---|
+| rectifier pair (M1, M1r) | 1.05 mV | 0.83 mV | 60 % |
+| rest of the first stage (M2, M3, Rs, RL1, Rg) | 0.63 mV | 0.61 mV | 32 % |
+| second stage (M4, M5, RL2, Rs2) | 0.75 mV | 0.51 mV | 22 % |
+| follower and R-Cd (M6, M7, R6, R7) | 0.65 mV | 0.40 mV | 14 % |
+| all of it | 1.62 mV | 1.08 mV | |
+| detector output at 40 mV | 9.1 mV | 9.8 mV | |
+
+Before is `runs/design/detector_offsets_baseline.txt` and now is `runs/design/detector_offsets_typical.txt`, both schematic runs at typical. The shares are of the whole variance and add to 127 %, because in this draw the groups happen to be negatively correlated. The bias adds nothing that can be seen, because both sides take the same vb and ntail, and the groups add up to the whole offset within 0.02 mV sigma. The extracted core of the first version gave a similar split (rectifier pair about 41 %, rest of the first stage 11 %, second stage 32 %, follower and R-Cd 16 %, 1.40 mV at det_out). The offset against the output at code 1 fell from 0.18 to 0.11. The rectifier pair now decides, as DR-18 asks, and the rest of the first stage comes second: the detector's Rs, RL1 and level diode each move d1 by about 0.25 mV.
+
+Note that the draw is not the same as before. Every added instance shifts the random values of every device after it in the netlist, so the same seeds give other samples of the preamplifier, ladder and comparator as well.
+
+## Noise
+
+The noise bench gives 0.474 mV at typical, 0.352 mV at slow_cold and 0.617 mV at fast_hot, against 0.611, 0.42 and 0.811 mV before (`signoff sim signoff/quosam.toml noise --corner CORNER`, schematic). The groups, input-referred in uV rms:
+
+| Group | typical | fast_hot |
 |---|---|---|
-| rectifier pair (M1, M1r) | 1.05 mV | 42 % |
-| rest of the first stage (M2, M3, Rs, RL1, Rg) | 0.63 mV | 15 % |
-| second stage (M4, M5, RL2, Rs2) | 0.75 mV | 21 % |
-| follower and R-Cd (M6, M7, R6, R7) | 0.65 mV | 16 % |
-| all of it | 1.62 mV | |
+| comparator 1's inputs | 324 | 421 |
+| second stage, detector / replica | 151 / 28 | 192 / 39 |
+| preamplifier | 155 | 203 |
+| bias | 119 | 161 |
+| Rs, detector / replica | 113 / 20 | 150 / 28 |
+| Rg, detector / replica | 108 / 24 | 138 / 32 |
+| follower and R-Cd, detector / replica | 104 / 50 | 138 / 70 |
+| M1, detector / replica | 102 / 19 | 124 / 26 |
+| RL1, detector / replica | 86 / 15 | 113 / 21 |
+| slope at 40 mV | 1.08 mV/mV | 0.88 mV/mV |
 
-These come from `runs/design/detector_offsets_baseline.txt` (schematic, typical). The bias adds nothing that can be seen, because both sides take the same vb and ntail, and the groups add up to the whole offset within 0.02 mV sigma. The extracted core gave a similar split (rectifier pair about 41 %, rest of the first stage 11 %, second stage 32 %, follower and R-Cd 16 %, 1.40 mV at det_out). About 58 % of the variance is therefore added after the rectifier.
+The replica side fell from 236 to 70 uV at typical. What is left of it is mostly the kT/C noise of its 6 pF filter. The bias group rose from 80 to 119 uV, because the replica no longer cancels vb. The chain without comparator 1 gives 0.49 mV at fast_hot, against the 0.33 mV that the budget gives it, and its largest parts are now the detector's second stage, the preamplifier, the bias and the detector's Rs.

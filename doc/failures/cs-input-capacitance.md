@@ -7,4 +7,4 @@ With Cs at 45 by 45 um instead of 22 by 22 um, cin at 1 GHz on the schematic ros
 The rectifier's Cgs is seen from the tap as Cgs times one minus the share of the gate swing that its source follows. Grounding s1 harder raises that factor from about 0.92 to 0.98, which is the same factor that raises the conversion.
 
 ## Fix
-M1 is 112 um wide instead of 120 um (the replica and the bias copy in step), and Cc is 27.4 by 27.4 um. cin is 212.9, 208.6 and 205.1 fF at slow_cold, typical and fast_hot. The narrower rectifier costs about 3 % of its own offset, against 8 % more signal.
+M1 is 112 um wide instead of 120 um (the replica and the bias copy in step), and Cc is 27.4 by 27.4 um. cin is 213.1, 208.9 and 205.4 fF at slow_cold, typical and fast_hot with the final sizes (`signoff sim signoff/quosam.toml cin --corner CORNER`, schematic). The narrower rectifier costs about 3 % of its own offset, against 8 % more signal.
