@@ -13,7 +13,7 @@ C {opin.sym} -460 -320 0 0 {name=p5 lab=start}
 T {LEVEL BRANCH, DIODE STACK FED THROUGH RL1} 0 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l_M1_S lab=vdd}
-C {lab_pin.sym} -20 -440 0 0 {name=l_M1_G lab=vb}
+C {lab_pin.sym} -20 -440 0 0 {name=l_M1_G lab=vbd}
 C {lab_pin.sym} 20 -410 0 1 {name=l_M1_D lab=p1}
 C {lab_pin.sym} 20 -440 0 1 {name=l_M1_B lab=vdd}
 T {copy of the first inverter PMOS} 60 -450 0 0 0.2 0.2 {}
@@ -60,11 +60,11 @@ T {mirror 1:1, low Vt leaves M4 0.4 V at slow_cold} 760 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -20 0 0 {name=M6 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -50 0 1 {name=l_M6_S lab=vdd}
 C {lab_pin.sym} 680 -20 0 0 {name=l_M6_G lab=pd}
-C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vb}
+C {lab_pin.sym} 720 10 0 1 {name=l_M6_D lab=vbd}
 C {lab_pin.sym} 720 -20 0 1 {name=l_M6_B lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=M7 L=0.5 W=112 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 90 0 1 {name=l_M7_D lab=vb}
-C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vb}
+C {lab_pin.sym} 720 90 0 1 {name=l_M7_D lab=vbd}
+C {lab_pin.sym} 680 120 0 0 {name=l_M7_G lab=vbd}
 C {lab_pin.sym} 720 150 0 1 {name=l_M7_S lab=s1}
 C {lab_pin.sym} 720 120 0 1 {name=l_M7_B lab=vss}
 T {rectifier copy, so the rectifiers idle at the level current} 760 110 0 0 0.2 0.2 {}
@@ -76,7 +76,7 @@ T {Rs copy 100k} 760 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l_C1_P lab=vb}
 C {lab_pin.sym} 700 430 0 1 {name=l_C1_M lab=vss}
-T {vb filter 10 pF, because the slow replica no longer cancels the noise of vb above 30 kHz} 760 390 0 0 0.2 0.2 {}
+T {vb filter 10 pF, with Rf below the replica filter's corner, so the replica cancels what is left of the noise of vb} 760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 540 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 510 0 1 {name=l_M14_S lab=vdd}
 C {lab_pin.sym} 680 540 0 0 {name=l_M14_G lab=vss}
@@ -216,3 +216,14 @@ C {lab_pin.sym} 2080 400 0 0 {name=l_M25_G lab=run}
 C {lab_pin.sym} 2120 430 0 1 {name=l_M25_S lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l_M25_B lab=vss}
 T {inverter, long so the slow edge of run draws little, start drives the replica filter bypass} 2160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=R10 W=0.35 L=2150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 230 0 1 {name=l_R10_P lab=vbd}
+C {lab_pin.sym} 1000 290 0 1 {name=l_R10_M lab=vb}
+C {lab_pin.sym} 980 260 0 0 {name=l_R10_B lab=vss}
+T {Rf 2M, 8 kHz with the 10 pF} 1060 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l_M27_D lab=vbd}
+C {lab_pin.sym} 980 400 0 0 {name=l_M27_G lab=start}
+C {lab_pin.sym} 1020 430 0 1 {name=l_M27_S lab=vb}
+C {lab_pin.sym} 1020 400 0 1 {name=l_M27_B lab=vss}
+T {bypasses Rf while the bias starts, so vb is not 20 us late} 1060 390 0 0 0.2 0.2 {}
