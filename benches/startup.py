@@ -9,8 +9,9 @@ FREQUENCY = 200e6
 SEARCH = [45.0 * 10 ** (step / 20) for step in range(10)]
 CODE = 3
 SUPPLY_STEP = 0.05
-# The bias charges the tail gates and the coupling capacitors for about 5 us after the ramp.
-HOLD = 7.0e-6
+# The bias holds the filters of vb and of the replica bypassed until its start signal falls,
+# 19 us after the ramp at slow_cold, so the hold runs past that.
+HOLD = 22.0e-6
 AFTER = 2.0e-6
 SETTLE = 2.0e-6
 
