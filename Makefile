@@ -1,4 +1,4 @@
-CELLS := quosam_det quosam_bias quosam_preamp quosam_ladder quosam_cmp
+CELLS := quosam_det quosam_bias quosam_preamp quosam_ladder quosam_cmp quosam_cmp_code1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 VENV := build/venv

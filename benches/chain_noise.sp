@@ -22,7 +22,7 @@ xdet vdd 0 tap vb ntail det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 
 * COMPARATOR LOAD
-xload0 vdd 0 clk pre_p pre_n ref ref q0 quosam_cmp
+xload0 vdd 0 clk pre_p pre_n ref ref q0 quosam_cmp_code1
 xload1 vdd 0 clk pre_p pre_n ref ref q1 quosam_cmp
 xload2 vdd 0 clk pre_p pre_n ref ref q2 quosam_cmp
 xload3 vdd 0 clk pre_p pre_n ref ref q3 quosam_cmp

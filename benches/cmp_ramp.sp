@@ -42,7 +42,7 @@ XC_REFP refp 0 sky130_fd_pr__cap_mim_m3_1 W={ref_side} L={ref_side} MF=1
 XC_REFN refn 0 sky130_fd_pr__cap_mim_m3_1 W={ref_side} L={ref_side} MF=1
 
 * DEVICE UNDER TEST
-XDUT vdd_cmp 0 clk inp inn refp refn q quosam_cmp
+XDUT vdd_cmp 0 clk inp inn refp refn q quosam_cmp_code1
 
 * FLIP-FLOP INPUT LOAD, ABOUT 2 FF
 XMN_LOAD q_load q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 sa=0 sb=0 sd=0 mult=1

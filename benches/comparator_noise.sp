@@ -17,7 +17,7 @@ vcm cm 0 {common}
 * The stages ahead of the latch are static, so .noise sees the path that the signal and reference
 * pairs share. ngspice has no periodic noise, so the clocked latch is left out.
 vin inp cm dc 0 ac 1
-xcmp vdd 0 clk inp cm cm cm q quosam_cmp
+xcmp vdd 0 clk inp cm cm cm q quosam_cmp_code1
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 .include build/netlist/quosam_bias.spice
 .include build/netlist/quosam_det.spice
 .include build/netlist/quosam_cmp.spice
+.include build/netlist/quosam_cmp_code1.spice
 xbias vdd 0 vb ntail quosam_bias
 xdet vdd 0 tap vb ntail det_idle rep_idle quosam_det
 rsrc tap 0 50
@@ -20,7 +21,7 @@ xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 * COMPARATOR LOAD
 * Seven comparators, held in reset, hang on each output. Their references sit at the output common mode, as the ladder midpoint does.
 eref ref 0 vol = '(v(pre_p) + v(pre_n)) / 2'
-xcmp1 vdd 0 0 pre_p pre_n ref ref q1 quosam_cmp
+xcmp1 vdd 0 0 pre_p pre_n ref ref q1 quosam_cmp_code1
 xcmp2 vdd 0 0 pre_p pre_n ref ref q2 quosam_cmp
 xcmp3 vdd 0 0 pre_p pre_n ref ref q3 quosam_cmp
 xcmp4 vdd 0 0 pre_p pre_n ref ref q4 quosam_cmp

@@ -19,7 +19,7 @@ xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 
 * COMPARATOR LOAD
 eref ref 0 vol = '(v(pre_p) + v(pre_n)) / 2'
-xcmp1 vdd 0 0 pre_p pre_n ref ref q1 quosam_cmp
+xcmp1 vdd 0 0 pre_p pre_n ref ref q1 quosam_cmp_code1
 xcmp2 vdd 0 0 pre_p pre_n ref ref q2 quosam_cmp
 xcmp3 vdd 0 0 pre_p pre_n ref ref q3 quosam_cmp
 xcmp4 vdd 0 0 pre_p pre_n ref ref q4 quosam_cmp

@@ -8,7 +8,7 @@ xlad vdd vss range_l ntail rep_out refp0 refp1 refp2 refp3 refp4 refp5 refp6
 + refn0 refn1 refn2 refn3 refn4 refn5 refn6 quosam_ladder
 
 * COMPARATORS
-xcmp0 vdd vss clk pre_p pre_n refp0 refn0 therm0 quosam_cmp
+xcmp0 vdd vss clk pre_p pre_n refp0 refn0 therm0 quosam_cmp_code1
 xcmp1 vdd vss clk pre_p pre_n refp1 refn1 therm1 quosam_cmp
 xcmp2 vdd vss clk pre_p pre_n refp2 refn2 therm2 quosam_cmp
 xcmp3 vdd vss clk pre_p pre_n refp3 refn3 therm3 quosam_cmp

@@ -31,7 +31,7 @@ C {lab_pin.sym} -1060 -180 0 0 {name=l8 sig_type=std_logic lab=q}
 T {STAGE 1, FOUR-INPUT TRANSCONDUCTOR} -700 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -560 0 0 {name=M_INP
 W=2.4
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,10 +51,10 @@ N -620 -560 -660 -560 {lab=inp}
 C {lab_pin.sym} -660 -560 0 0 {name=l11 sig_type=std_logic lab=inp}
 N -580 -560 -540 -560 {lab=vss}
 C {lab_pin.sym} -540 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} -520 -540 0 0 0.2 0.2 {}
+T {24 um2, no missing code; L=10 keeps src up at slow_cold} -520 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -560 0 0 {name=M_REFN
 W=2.4
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,10 +74,10 @@ N -200 -560 -240 -560 {lab=refn}
 C {lab_pin.sym} -240 -560 0 0 {name=l15 sig_type=std_logic lab=refn}
 N -160 -560 -120 -560 {lab=vss}
 C {lab_pin.sym} -120 -560 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} -100 -540 0 0 0.2 0.2 {}
+T {24 um2, no missing code; L=10 keeps src up at slow_cold} -100 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -560 0 0 {name=M_INN
 W=2.4
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -97,10 +97,10 @@ N 220 -560 180 -560 {lab=inn}
 C {lab_pin.sym} 180 -560 0 0 {name=l19 sig_type=std_logic lab=inn}
 N 260 -560 300 -560 {lab=vss}
 C {lab_pin.sym} 300 -560 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} 320 -540 0 0 0.2 0.2 {}
+T {24 um2, no missing code; L=10 keeps src up at slow_cold} 320 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -560 0 0 {name=M_REFP
 W=2.4
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,10 +120,10 @@ N 640 -560 600 -560 {lab=refp}
 C {lab_pin.sym} 600 -560 0 0 {name=l23 sig_type=std_logic lab=refp}
 N 680 -560 720 -560 {lab=vss}
 C {lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {48 um2 for the offset, L=20 for a 0.2 V overdrive at 0.7 uA} 740 -540 0 0 0.2 0.2 {}
+T {24 um2, no missing code; L=10 keeps src up at slow_cold} 740 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -280 0 0 {name=R_TAIL
 W=0.35
-L=140
+L=620
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,10 +133,10 @@ N -600 -250 -600 -210 {lab=vss}
 C {lab_pin.sym} -600 -210 1 0 {name=l26 sig_type=std_logic lab=vss}
 N -620 -280 -660 -280 {lab=vss}
 C {lab_pin.sym} -660 -280 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {138k, 2.6 uA at typical} -560 -260 0 0 0.2 0.2 {}
+T {610k, 0.8 uA at typical} -560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -180 -280 0 0 {name=R_LOAD_P
-W=0.69
-L=1200
+W=0.35
+L=1280
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,10 +146,10 @@ N -180 -250 -180 -210 {lab=amp_p}
 C {lab_pin.sym} -180 -210 1 0 {name=l29 sig_type=std_logic lab=amp_p}
 N -200 -280 -240 -280 {lab=vss}
 C {lab_pin.sym} -240 -280 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {554k, 0.75 V drop for a gain of 2, 830 um2 for the offset} -140 -260 0 0 0.2 0.2 {}
+T {1.25M, 0.5 V drop for a gain of 4} -140 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 -280 0 0 {name=R_LOAD_N
-W=0.69
-L=1200
+W=0.35
+L=1280
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -159,10 +159,10 @@ N 240 -250 240 -210 {lab=amp_n}
 C {lab_pin.sym} 240 -210 1 0 {name=l32 sig_type=std_logic lab=amp_n}
 N 220 -280 180 -280 {lab=vss}
 C {lab_pin.sym} 180 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {554k, 0.75 V drop for a gain of 2, 830 um2 for the offset} 280 -260 0 0 0.2 0.2 {}
+T {1.25M, 0.5 V drop for a gain of 4} 280 -260 0 0 0.2 0.2 {}
 T {STAGE 2, GAIN} -700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 140 0 0 {name=M_GAIN_P
-W=8
+W=4
 L=2
 nf=1
 mult=1
@@ -183,9 +183,9 @@ N -620 140 -660 140 {lab=amp_p}
 C {lab_pin.sym} -660 140 0 0 {name=l36 sig_type=std_logic lab=amp_p}
 N -580 140 -540 140 {lab=vss}
 C {lab_pin.sym} -540 140 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {16 um2, its offset is halved by stage 1, wide for weak inversion} -520 160 0 0 0.2 0.2 {}
+T {8 um2, small gate on the stage-1 pole} -520 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 140 0 0 {name=M_GAIN_N
-W=8
+W=4
 L=2
 nf=1
 mult=1
@@ -206,10 +206,10 @@ N -200 140 -240 140 {lab=amp_n}
 C {lab_pin.sym} -240 140 0 0 {name=l40 sig_type=std_logic lab=amp_n}
 N -160 140 -120 140 {lab=vss}
 C {lab_pin.sym} -120 140 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {16 um2, its offset is halved by stage 1, wide for weak inversion} -100 160 0 0 0.2 0.2 {}
+T {8 um2, small gate on the stage-1 pole} -100 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 140 0 0 {name=R_GAIN_TAIL
 W=0.35
-L=700
+L=2740
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -219,10 +219,10 @@ N 240 170 240 210 {lab=vss}
 C {lab_pin.sym} 240 210 1 0 {name=l43 sig_type=std_logic lab=vss}
 N 220 140 180 140 {lab=vss}
 C {lab_pin.sym} 180 140 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {683k, 0.67 uA at typical} 280 160 0 0 0.2 0.2 {}
+T {2.7M, 0.3 uA at typical} 280 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 660 140 0 0 {name=R_GAIN_P
 W=0.35
-L=800
+L=1030
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -232,10 +232,10 @@ N 660 170 660 210 {lab=gain_p}
 C {lab_pin.sym} 660 210 1 0 {name=l46 sig_type=std_logic lab=gain_p}
 N 640 140 600 140 {lab=vss}
 C {lab_pin.sym} 600 140 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {780k, 0.26 V drop for a gain of 6} 700 160 0 0 0.2 0.2 {}
+T {1.0M, 0.15 V drop for a gain of 3} 700 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 420 0 0 {name=R_GAIN_N
 W=0.35
-L=800
+L=1030
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -245,7 +245,7 @@ N -600 450 -600 490 {lab=gain_n}
 C {lab_pin.sym} -600 490 1 0 {name=l49 sig_type=std_logic lab=gain_n}
 N -620 420 -660 420 {lab=vss}
 C {lab_pin.sym} -660 420 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {780k, 0.26 V drop for a gain of 6} -560 440 0 0 0.2 0.2 {}
+T {1.0M, 0.15 V drop for a gain of 3} -560 440 0 0 0.2 0.2 {}
 T {STAGE 3, STRONGARM LATCH} -700 700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 840 0 0 {name=M_TAIL
 W=0.42
@@ -292,7 +292,7 @@ N -200 840 -240 840 {lab=gain_p}
 C {lab_pin.sym} -240 840 0 0 {name=l57 sig_type=std_logic lab=gain_p}
 N -160 840 -120 840 {lab=vss}
 C {lab_pin.sym} -120 840 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 13} -100 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 12} -100 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 840 0 0 {name=M_RESET_IN
 W=2
 L=1
@@ -315,7 +315,7 @@ N 220 840 180 840 {lab=gain_n}
 C {lab_pin.sym} 180 840 0 0 {name=l61 sig_type=std_logic lab=gain_n}
 N 260 840 300 840 {lab=vss}
 C {lab_pin.sym} 300 840 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 13} 320 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 12} 320 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 840 0 0 {name=M_LATCH_NS
 W=1
 L=0.5
