@@ -136,7 +136,7 @@ C {lab_pin.sym} -660 -280 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {610k, 0.8 uA at typical} -560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -180 -280 0 0 {name=R_LOAD_P
 W=0.35
-L=1280
+L=640
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,10 +146,10 @@ N -180 -250 -180 -210 {lab=amp_p}
 C {lab_pin.sym} -180 -210 1 0 {name=l29 sig_type=std_logic lab=amp_p}
 N -200 -280 -240 -280 {lab=vss}
 C {lab_pin.sym} -240 -280 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {1.25M, 0.5 V drop for a gain of 4} -140 -260 0 0 0.2 0.2 {}
+T {625k, 0.25 V drop for a gain of 2, stage-1 pole near 5 MHz} -140 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 -280 0 0 {name=R_LOAD_N
 W=0.35
-L=1280
+L=640
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -159,7 +159,7 @@ N 240 -250 240 -210 {lab=amp_n}
 C {lab_pin.sym} 240 -210 1 0 {name=l32 sig_type=std_logic lab=amp_n}
 N 220 -280 180 -280 {lab=vss}
 C {lab_pin.sym} 180 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {1.25M, 0.5 V drop for a gain of 4} 280 -260 0 0 0.2 0.2 {}
+T {625k, 0.25 V drop for a gain of 2, stage-1 pole near 5 MHz} 280 -260 0 0 0.2 0.2 {}
 T {STAGE 2, GAIN} -700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 140 0 0 {name=M_GAIN_P
 W=4
@@ -292,7 +292,7 @@ N -200 840 -240 840 {lab=gain_p}
 C {lab_pin.sym} -240 840 0 0 {name=l57 sig_type=std_logic lab=gain_p}
 N -160 840 -120 840 {lab=vss}
 C {lab_pin.sym} -120 840 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 12} -100 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 7} -100 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 840 0 0 {name=M_RESET_IN
 W=2
 L=1
@@ -315,7 +315,7 @@ N 220 840 180 840 {lab=gain_n}
 C {lab_pin.sym} 180 840 0 0 {name=l61 sig_type=std_logic lab=gain_n}
 N 260 840 300 840 {lab=vss}
 C {lab_pin.sym} 300 840 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 12} 320 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 7} 320 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 840 0 0 {name=M_LATCH_NS
 W=1
 L=0.5
