@@ -51,7 +51,7 @@ N -620 -560 -660 -560 {lab=inp}
 C {lab_pin.sym} -660 -560 0 0 {name=l11 sig_type=std_logic lab=inp}
 N -580 -560 -540 -560 {lab=vss}
 C {lab_pin.sym} -540 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {128 um2 for the offset, weak inversion at 3.7 uA for the noise} -520 -540 0 0 0.2 0.2 {}
+T {128 um2 for the offset, weak inversion at 3 uA for the noise} -520 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -560 0 0 {name=M_REFN
 W=32
 L=4
@@ -74,7 +74,7 @@ N -200 -560 -240 -560 {lab=refn}
 C {lab_pin.sym} -240 -560 0 0 {name=l15 sig_type=std_logic lab=refn}
 N -160 -560 -120 -560 {lab=vss}
 C {lab_pin.sym} -120 -560 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {128 um2 for the offset, weak inversion at 3.7 uA for the noise} -100 -540 0 0 0.2 0.2 {}
+T {128 um2 for the offset, weak inversion at 3 uA for the noise} -100 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -560 0 0 {name=M_INN
 W=32
 L=4
@@ -97,7 +97,7 @@ N 220 -560 180 -560 {lab=inn}
 C {lab_pin.sym} 180 -560 0 0 {name=l19 sig_type=std_logic lab=inn}
 N 260 -560 300 -560 {lab=vss}
 C {lab_pin.sym} 300 -560 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {128 um2 for the offset, weak inversion at 3.7 uA for the noise} 320 -540 0 0 0.2 0.2 {}
+T {128 um2 for the offset, weak inversion at 3 uA for the noise} 320 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -560 0 0 {name=M_REFP
 W=32
 L=4
@@ -120,7 +120,7 @@ N 640 -560 600 -560 {lab=refp}
 C {lab_pin.sym} 600 -560 0 0 {name=l23 sig_type=std_logic lab=refp}
 N 680 -560 720 -560 {lab=vss}
 C {lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {128 um2 for the offset, weak inversion at 3.7 uA for the noise} 740 -540 0 0 0.2 0.2 {}
+T {128 um2 for the offset, weak inversion at 3 uA for the noise} 740 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -280 0 0 {name=R_TAIL
 W=0.69
 L=74
@@ -133,7 +133,7 @@ N -600 -250 -600 -210 {lab=vss}
 C {lab_pin.sym} -600 -210 1 0 {name=l26 sig_type=std_logic lab=vss}
 N -620 -280 -660 -280 {lab=vss}
 C {lab_pin.sym} -660 -280 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {35k, 15 uA at typical} -560 -260 0 0 0.2 0.2 {}
+T {35k, 12 uA at typical} -560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -180 -280 0 0 {name=R_LOAD_P
 W=1
 L=255
@@ -146,7 +146,7 @@ N -180 -250 -180 -210 {lab=amp_p}
 C {lab_pin.sym} -180 -210 1 0 {name=l29 sig_type=std_logic lab=amp_p}
 N -200 -280 -240 -280 {lab=vss}
 C {lab_pin.sym} -240 -280 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {80k, 0.6 V drop for a gain of 6, 255 um2 for the offset} -140 -260 0 0 0.2 0.2 {}
+T {80k, 0.5 V drop for a gain of 5, 255 um2 for the offset} -140 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 -280 0 0 {name=R_LOAD_N
 W=1
 L=255
@@ -159,7 +159,7 @@ N 240 -250 240 -210 {lab=amp_n}
 C {lab_pin.sym} 240 -210 1 0 {name=l32 sig_type=std_logic lab=amp_n}
 N 220 -280 180 -280 {lab=vss}
 C {lab_pin.sym} 180 -280 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {80k, 0.6 V drop for a gain of 6, 255 um2 for the offset} 280 -260 0 0 0.2 0.2 {}
+T {80k, 0.5 V drop for a gain of 5, 255 um2 for the offset} 280 -260 0 0 0.2 0.2 {}
 T {STAGE 2, GAIN} -700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 140 0 0 {name=M_GAIN_P
 W=8
@@ -292,7 +292,7 @@ N -200 840 -240 840 {lab=gain_p}
 C {lab_pin.sym} -240 840 0 0 {name=l57 sig_type=std_logic lab=gain_p}
 N -160 840 -120 840 {lab=vss}
 C {lab_pin.sym} -120 840 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 36} -100 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 30} -100 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 840 0 0 {name=M_RESET_IN
 W=2
 L=1
@@ -315,7 +315,7 @@ N 220 840 180 840 {lab=gain_n}
 C {lab_pin.sym} 180 840 0 0 {name=l61 sig_type=std_logic lab=gain_n}
 N 260 840 300 840 {lab=vss}
 C {lab_pin.sym} 300 840 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {2 um2, its offset is divided by a gain of 36} 320 860 0 0 0.2 0.2 {}
+T {2 um2, its offset is divided by a gain of 30} 320 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 840 0 0 {name=M_LATCH_NS
 W=1
 L=0.5
@@ -338,7 +338,7 @@ N 640 840 600 840 {lab=reset_n}
 C {lab_pin.sym} 600 840 0 0 {name=l65 sig_type=std_logic lab=reset_n}
 N 680 840 720 840 {lab=vss}
 C {lab_pin.sym} 720 840 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {0.5 um2, behind a gain of 36} 740 860 0 0 0.2 0.2 {}
+T {0.5 um2, behind a gain of 30} 740 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 1120 0 0 {name=M_LATCH_NR
 W=1
 L=0.5
@@ -361,7 +361,7 @@ N -620 1120 -660 1120 {lab=set_n}
 C {lab_pin.sym} -660 1120 0 0 {name=l69 sig_type=std_logic lab=set_n}
 N -580 1120 -540 1120 {lab=vss}
 C {lab_pin.sym} -540 1120 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {0.5 um2, behind a gain of 36} -520 1140 0 0 0.2 0.2 {}
+T {0.5 um2, behind a gain of 30} -520 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -180 1120 0 0 {name=M_LATCH_PS
 W=1
 L=0.5
