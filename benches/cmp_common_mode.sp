@@ -75,10 +75,6 @@ let difference_h_mv = (signal_cm_h - reference_cm_h) * 1000
 let difference_l_mv = (signal_cm_l - reference_cm_l) * 1000
 echo "tap0_mv = $&tap0_mv"
 echo "tap3_mv = $&tap3_mv"
-echo "signal_cm_h = $&signal_cm_h"
-echo "reference_cm_h = $&reference_cm_h"
-echo "signal_cm_l = $&signal_cm_l"
-echo "reference_cm_l = $&reference_cm_l"
 echo "difference_h_mv = $&difference_h_mv"
 echo "difference_l_mv = $&difference_l_mv"
 set centre_h = $&reference_cm_h

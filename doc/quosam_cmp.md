@@ -1,8 +1,10 @@
-# quosam_cmp
+# Comparators
+
+Each comparator decides whether the signal pair (inp, inn) carries a larger differential than its reference pair (refp, refn), and holds the answer in an SR latch. There are two cells with the same circuit and ports. Comparator 1 (`xcmp0` in `quosam_front`, pair 0 in range H and pair 3 in range L) sets the main figure and is `quosam_cmp_code1`. Comparators 2 to 7 sit 2 to 18 dB higher on a steeper part of the chain, so their noise and mismatch count far less, and they are `quosam_cmp`, sized for low current and a light load on the preamplifier.
 
 ## Design
 
-quosam_cmp decides whether the signal pair (inp, inn) carries a larger differential than its reference pair (refp, refn), and holds the answer in an SR latch. It has three stages. The first two run continuously and only the third is clocked.
+Both cells have three stages. The first two run continuously and only the third is clocked.
 
 - Stage 1 is a four-input transconductor. Four equal NMOS devices share one source node (`src`) above a resistor tail. The devices on inp and refn drain into `amp_n`, those on inn and refp into `amp_p`, and each node has a resistor load to vdd. `amp_p` rises when (inp - inn) > (refp - refn).
 - Stage 2 is a resistor-loaded differential pair on `amp_p` and `amp_n` with a resistor tail. It drives `gain_p` and `gain_n`.
@@ -10,11 +12,38 @@ quosam_cmp decides whether the signal pair (inp, inn) carries a larger different
 
 Because all four stage-1 devices share one source, a balanced input puts the same two gate voltages on each side at any level. The balance point is therefore where the two differentials are equal, however far each pair is steered, provided both pairs sit at the same common mode.
 
-We made the input stages continuous so that the comparator pumps no charge through its inputs. The earlier cell was a four-input StrongARM whose input channels formed and vanished every clock. Each input gate then exchanged tens of fC per cycle with nodes of very different source impedance: the preamplifier output shared by seven comparators, and ladder taps of 50k to 480k with a different resistance on refp and refn of the same pair. In a 10 us front run of that cell at typical, the signal differential read 7 % above its average during the decision and the upper tap pairs up to 4 % below theirs, and the mean of the ladder taps needed about 2 us to settle after start-up. In this cell the input devices carry a constant current, so their gate charge does not follow the clock. The latch reaches the inputs only through the gate-drain overlaps of stages 2 and 1, In the fast_hot front run the net input differential of comparator 1, read 1 ns before an edge, stayed within 0.1 mV of its average.
+The input stages are continuous so that the comparator pumps no charge through its inputs. An earlier four-input StrongARM without static stages exchanged tens of fC per cycle through each input gate with the shared preamplifier output and with ladder taps of different source resistance, and in a front run at typical the signal differential read 7 % above its average during the decision. With static stages the input devices carry a constant current, and the latch reaches the inputs only through the gate-drain overlaps of stages 2 and 1.
 
-A common-mode difference between the two pairs still matters. Each pair's transconductance depends on its own overdrive, so a common-mode difference scales the signal gain against the reference gain. The earlier cell ran its inputs in weak inversion, where this ratio moved about 3 % per mV. The stage-1 devices here are L = 20 with an overdrive near 0.3 V, and the ratio moves 0.28 % per mV at typical, 0.46 % at slow_cold and 0.18 % at fast_hot. At large levels the lower device of each pair turns off and the flip approaches twice the common-mode difference. That limit holds for any NMOS pairs sharing a source, so the ladder centre must track the preamplifier common mode (see Front results).
+### Comparator 1
 
-Note that stage 1 has a pole near 2.2 MHz, set by the loads, their own parasitic capacitance and the stage-2 gates. q therefore follows the input about 80 to 130 ns late. This does not move a static threshold, but a ramp reads it as an offset (see Bench).
+The four input devices (W = 32, L = 4, 128 um2 each) run in weak inversion at about 3 uA each, because the noise row counts them and their thermal noise falls with gm. Their gate-source voltage sits within 0.07 V of threshold at every corner. The 35k tail gives stage 1 about 12 uA at typical, and the 80k loads drop about 0.5 V for a stage gain near 5. Stage 2 and the latch are those of the earlier cell, with the stage-2 tail lengthened for the higher stage-1 output level. The latch's offset is then divided by a gain of about 30.
+
+The resistor tail makes the current follow the input common mode, which is the preamplifier's and rises from slow_cold to fast_hot. The noise row is hardest at fast_hot, where the stage also runs its highest current.
+
+Operating points of the cell alone with clk low and all four inputs at the preamplifier's common mode of each corner (scratch deck with signoff's composed header):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| input common mode (V) | 1.095 | 0.932 | 1.268 |
+| stage-1 current (uA) | 12.3 | 6.9 | 19.0 |
+| Vgs - Vth of an input device (mV) | +24 | -17 | +65 |
+| gm/Id of an input device (1/V) | 21.4 | 26.9 | 17.7 |
+| `src` (V) | 0.43 | 0.27 | 0.60 |
+| `amp_p`, `amp_n` (V) | 1.29 | 1.31 | 1.28 |
+| stage-2 current (uA) | 0.65 | 0.56 | 0.75 |
+
+### Comparators 2 to 7
+
+The input devices are W = 2.4, L = 10 (24 um2), which keeps `src` at 0.25 V at slow_cold. The 610k tail gives stage 1 about 0.7 uA at typical. The loads are 625k and drop 0.2 V for a stage gain near 2, which keeps the stage-1 pole near 5 MHz. With 1.25M loads (gain 4) the ramp deck read a lag of 0.63 mV against 0.16 mV (about 130 ns against 35 ns of delay), and the settle row at slow_cold was 0.895 us against 0.795 us with the 625k loads. Stage 2 runs at 0.3 uA with W = 4, L = 2 devices and 1.0M loads, a gain near 3.5. The static current of stages 1 and 2 is 1.0 uA at typical, against 3.3 uA in the earlier cell.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| stage-1 current (uA) | 0.67 | 0.38 | 1.02 |
+| stage-2 current (uA) | 0.33 | 0.26 | 0.41 |
+| `src` (V) | 0.41 | 0.25 | 0.58 |
+| `amp_p`, `amp_n` (V) | 1.59 | 1.49 | 1.68 |
+
+These come from the same operating points as the table for comparator 1.
 
 ## Ports
 
@@ -25,155 +54,146 @@ Note that stage 1 has a pole near 2.2 MHz, set by the loads, their own parasitic
 | clk | in | precharge while low, decision on the rising edge |
 | inp, inn | in | signal pair from the preamplifier output |
 | refp, refn | in | reference pair from one ladder tap pair |
-| q | out | 1 when (inp - inn) > (refp - refn), valid about 2.3 ns after the rising edge at slow_cold and held until the next decision |
+| q | out | 1 when (inp - inn) > (refp - refn), valid about 2.4 ns after the rising edge at slow_cold and held until the next decision |
 
-The netlist port order is `vdd vss clk inp inn refp refn q`.
+The netlist port order is `vdd vss clk inp inn refp refn q` in both cells.
 
 ## Devices
 
-| Devices | Model | W/L (um) | Reason |
+| Devices | quosam_cmp_code1 | quosam_cmp | Reason |
 |---|---|---|---|
-| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 | 2.4/20 | 48 um2 for the offset, L = 20 for an overdrive near 0.2 V at 0.66 uA |
-| R_TAIL | res_high_po | 0.35/140 | 138k, 2.6 uA at typical from the 0.36 V source node |
-| R_LOAD_P, R_LOAD_N | res_high_po | 0.69/1200 | 554k, 0.75 V drop for a stage gain of 2.2, 830 um2 for the offset |
-| M_GAIN_P, M_GAIN_N | nfet_01v8 | 8/2 | 16 um2, wide for weak-inversion gain, offset halved by stage 1 |
-| R_GAIN_TAIL | res_high_po | 0.35/700 | 683k, 0.67 uA at typical |
-| R_GAIN_P, R_GAIN_N | res_high_po | 0.35/800 | 780k, 0.26 V drop for a stage gain of 6 |
-| M_TAIL | nfet_01v8 | 0.42/1.5 | weak tail, slow integration keeps the latch share small |
-| M_SET_IN, M_RESET_IN | nfet_01v8 | 2/1 | offset divided by the gain of 13 ahead |
-| M_LATCH_NS, M_LATCH_NR | nfet_01v8 | 1/0.5 | behind a gain of 13 |
-| M_LATCH_PS, M_LATCH_PR | pfet_01v8 | 1/0.5 | act late in regeneration |
-| M_PRE_S, M_PRE_R, M_PRE_SS, M_PRE_SR | pfet_01v8 | 0.42/0.15 | minimum, precharge settles within about 2 ns |
-| M_SET_P/N, M_RESET_P/N | pfet_01v8, nfet_01v8 | 0.42/0.15 | minimum, equal load on both latch outputs |
-| M_Q_*, M_QB_* (NOR2 pair) | pfet_01v8, nfet_01v8 | 0.84/0.15, 0.42/0.15 | drives one flip-flop input |
-| C_* | capacitor | 1 to 2 fF | estimated wire load on each internal node and q |
+| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 32/4 | nfet_01v8 2.4/10 | comparator 1 for noise and offset, comparators 2 to 7 for no missing code |
+| R_TAIL | res_high_po 0.69/74, 35k | 0.35/620, 610k | stage-1 current |
+| R_LOAD_P, R_LOAD_N | res_high_po 1/255, 80k | 0.35/640, 625k | stage-1 gain, and the load's share of comparator 1's offset |
+| M_GAIN_P, M_GAIN_N | nfet_01v8 8/2 | nfet_01v8 4/2 | comparators 2 to 7 with a small gate on the stage-1 pole |
+| R_GAIN_TAIL | res_high_po 0.35/1000, 975k | 0.35/2740, 2.7M | stage-2 current |
+| R_GAIN_P, R_GAIN_N | res_high_po 0.35/800, 780k | 0.35/1030, 1.0M | stage-2 gain |
+| M_TAIL | nfet_01v8 0.42/1.5 | same | weak tail, slow integration keeps the latch share small |
+| M_SET_IN, M_RESET_IN | nfet_01v8 2/1 | same | offset divided by the gain ahead |
+| M_LATCH_NS, M_LATCH_NR | nfet_01v8 1/0.5 | same | behind the gain ahead |
+| M_LATCH_PS, M_LATCH_PR | pfet_01v8 1/0.5 | same | act late in regeneration |
+| M_PRE_S, M_PRE_R, M_PRE_SS, M_PRE_SR | pfet_01v8 0.42/0.15 | same | minimum, precharge settles within about 2 ns |
+| M_SET_P/N, M_RESET_P/N | pfet_01v8, nfet_01v8 0.42/0.15 | same | minimum, equal load on both latch outputs |
+| M_Q_*, M_QB_* (NOR2 pair) | pfet_01v8 0.84/0.15, nfet_01v8 0.42/0.15 | same | drives one flip-flop input |
+| C_* | 1 to 2 fF | same | estimated wire load on each internal node and q |
 
-The stage gains come from a DC run of the cell with clk low and the inputs at vdd - 0.5 V.
+## Common mode
+
+Each pair's transconductance depends on its own common mode, because the four devices share one tail. A difference between the signal pair's common mode (the preamplifier's) and the reference pair's (the ladder centre's) therefore scales the reference gain against the signal gain. Comparator 1 runs its inputs in weak inversion, where this is steepest, so we measured it at every corner with `benches/cmp_common_mode.sp`.
+
+The deck holds the bias, detector, preamplifier and ladder of range H. A DC source in series with det_out sweeps the chain's differential, and the deck reads both common modes where the chain equals tap pair 0 and tap pair 3. Comparator 1 is then run alone with clk low, its reference pair at the ladder's common mode and level, and its signal pair shifted in common mode. The balance of the static stages, found by a DC sweep of the signal differential, divided by the tap level is the gain ratio (reference pair gain over signal pair gain). A ratio below 1 makes the comparator flip at a smaller chain output, so the threshold falls.
+
+`signoff sim benches/records.toml cmp_common_mode --corner CORNER`, schematic (record in `runs/design/cmp_common_mode.txt`):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| stage 1 gain | 2.16 | 2.20 | 1.98 |
-| stage 2 gain | 6.1 | 7.2 | 5.5 |
-| stage 1 pole (MHz) | 2.2 | 1.8 | 2.7 |
-| `src` (V) | 0.36 | 0.24 | 0.48 |
-| `amp_p`, `amp_n` (V) | 1.06 | 1.12 | 1.04 |
+| tap pair 0, tap pair 3 (mV) | 19.82, 72.76 | 19.33, 70.98 | 20.00, 73.42 |
+| signal pair common mode at pair 0 (V) | 1.0949 | 0.9316 | 1.2684 |
+| reference pair common mode (V) | 1.0935 | 0.9314 | 1.2670 |
+| difference at pair 0, range H (mV) | +1.36 | +0.27 | +1.42 |
+| difference at pair 3, range L (mV) | +1.14 | -0.96 | +1.27 |
+| gain ratio at -1 mV, +1 mV | 1.0185, 0.9818 | 1.0240, 0.9765 | 1.0147, 0.9855 |
+| gain ratio at -5 mV, +5 mV | 1.0962, 0.9123 | 1.1261, 0.8879 | 1.0758, 0.9297 |
+| gain ratio at -10 mV, +10 mV | 1.2018, 0.8322 | 1.2680, 0.7881 | 1.1575, 0.8643 |
+| gain ratio at the front's difference, range H | 0.9753 | 0.9936 | 0.9795 |
+| gain ratio at the front's difference, range L | 0.9812 | 1.0195 | 0.9826 |
 
-The offset shares come from 30-sample runs at typical in which only one group of devices had mismatch (the others were given a very large `mult`, which only scales the mismatch term of the kit model). The input devices gave 1.77 mV, the stage-1 loads 0.46 mV, the stage-2 pair 0.65 mV, and everything else together (stage-2 loads, latch, switches and output gates) 0.38 mV.
+The ratio moves 1.8 % per mV at typical, 2.4 % at slow_cold and 1.5 % at fast_hot, against 0.28, 0.46 and 0.18 % with the earlier strong-inversion inputs. Both pairs sit at 0.93 V at slow_cold, above the 0.9 V that the stage needs.
 
-## Bench
+The chain's output grows as the input amplitude to the power 1.94 at the range H code-1 threshold and 1.81 at the range L one (slopes from the typical thresholds curve, `signoff sim signoff/quosam.toml thresholds --corner typical`). A gain ratio r then moves the threshold by 20 log10(r) / 1.94 dB in range H.
 
-`benches/cmp_ramp.sp` runs the comparator alone. The clock comes from a 0.2 ns pulse through a transistor inverter of inv_2 size. inp and inn each come through 100 kohm of res_high_po with 0.5 pF of MIM to vss, and refp and refn each through 150 kohm with 1 pF. q drives an inverter with about 2 fF of input. The common mode is the parameter `vcm` (default vdd - 0.4), and `level` sets the differential of both pairs before the ramp is added to the signal pair.
+| Threshold shift from the common-mode difference (dB) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| range H code 1 | -0.11 | -0.03 | -0.09 |
+| range L code 1 | -0.09 | +0.09 | -0.08 |
 
-Ten clocks at 10 MHz let the source RCs settle. Then (inp - inn) ramps from -15 mV to +15 mV above `level` over 64 clocks and back down over another 64. Each flip is read as the mean of the net differential (inp - inn) - (refp - refn) at the comparator pins, 1 ns before the edge that flips q and before the edge ahead of it. `cmp_offset_mv` is the mean of the rising and the falling reading, which cancels the delay from the pins to the latch. `cmp_lag_mv` is half their difference, the delay times the ramp rate of 4.7 mV/us plus any hysteresis. The ramp moves 0.47 mV per clock, so each reading resolves about plus and minus 0.24 mV. `cmp_offset_source_mv` is the same offset read at the sources. The supply current is the average over the 64 rising clocks, from a source that feeds only the comparator. The decision time comes from a second run with a 2 us clock and the input stepped to 4 mV either side of the measured offset 1 us before each edge, taken from clk at vdd/2 to q at vdd/2, the worse of the rising and falling output. At a nonzero `level` the decision run is skipped.
+The code-1 rows allow 2.5 dB over corners, and their budget holds 0.5 dB for typical placement and 0.4 dB for process and supply. A shift of 0.11 dB or less fits in either. The thresholds bench puts range H code 1 at +0.22, -1.40 and +1.29 dB at typical, slow_cold and fast_hot (Front, below), and with these shifts the worst is -1.43 dB at slow_cold. The thresholds bench finds the thresholds where the chain crosses the taps, so these shifts are not in its figures. Its comparator decisions at 2.5 dB either side of code 1 would show a gross error.
 
-The deck exits with an error and prints no offset if q is high before the ramp, low at its top or high at the end, does not flip on both ramps, flips before its ramp or outside its clock phase, or if any measurement fails.
+The ladder centre is held to within about 1.5 mV of the preamplifier's common mode at rest and moves by a few millivolts only at chain outputs of several hundred millivolts, far above comparator 1's taps. At 5 mV of difference the range H threshold would move by 0.4 dB at typical.
 
-The deck sets reltol to 1e-4. With the default of 1e-3, a static run of an earlier sizing decided the wrong sign at 0.3 mV of input.
+The random part of the common-mode difference, from mismatch of the ladder's sink against the preamplifier's tails, reaches the sigma row through the same sensitivity. It is given below under mismatch.
 
 ## Results
 
-All cell figures are from the schematic netlist with its wire-load estimates (`make build/netlist/quosam_cmp.spice`). They were run as `signoff sim CONFIG cmp_ramp ... -j 2`, where CONFIG includes the project limits and lists the five cells and this bench.
+All figures are from the schematic netlists with their wire-load estimates.
 
-Nominal devices, `--corner typical`, `--corner slow_cold`, `--corner fast_hot`:
+### Comparator 1 alone
+
+`benches/cmp_ramp.sp` holds `quosam_cmp_code1` and is the offsets and model benches' comparator deck. It was run as `signoff sim CONFIG comparator --corner CORNER --at vcm=COMMON -j 1`, where CONFIG includes the project limits, lists the cells and names this deck as bench `comparator`, and COMMON is the preamplifier's common mode of the corner.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
+| vcm (V) | 1.095 | 0.932 | 1.268 |
 | cmp_offset_mv | 0.00 | 0.00 | 0.00 |
-| cmp_lag_mv | 0.62 | 0.57 | 0.18 |
-| cmp_decision_ns, 4 mV overdrive | 1.81 | 2.30 | 1.70 |
-| cmp_idd_ua | 4.38 | 3.17 | 5.85 |
+| cmp_lag_mv | 0.35 | 0.28 | -0.05 |
+| cmp_decision_ns, 4 mV overdrive | 1.72 | 2.24 | 1.49 |
+| cmp_idd_ua, clocked at 10 MHz | 13.74 | 8.16 | 20.79 |
 
-Mismatch, `--corner typical --samples 30`, and the same at 85 C with `--at temp=85`:
+The ramp resolves about plus and minus 0.24 mV, so a lag near zero is within a reading.
 
-| Figure | typical | typical at 85 C |
+### Comparators 2 to 7 alone
+
+The same deck with `quosam_cmp` in place of the cell under test (scratch copy of the deck composed by the run above, run with ngspice, same corners and common modes):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| cmp_lag_mv | 0.16 | 0.57 | 0.21 |
+| cmp_decision_ns, 4 mV overdrive | 1.89 | 2.36 | 1.65 |
+| cmp_idd_ua, clocked at 10 MHz | 1.83 | 1.34 | 2.49 |
+
+About 0.85 uA of each comparator's current at typical is the latch's switching at 10 MHz.
+
+### Noise
+
+The noise bench runs comparator 1's cell with clk low at the preamplifier's common mode, and counts its four input devices through the measured slope, `signoff sim signoff/quosam.toml noise --corner CORNER`:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| comparator1_inputs_uv_rms | 105 | 75 | 134 |
+| comparator_uv_rms, at its own input | 96.6 | 92.9 | 98.6 |
+| chain_output_uv_rms | 508 | 531 | 537 |
+| input_mv_rms | 0.562 | 0.434 | 0.744 |
+
+The earlier cell gave 381 and 503 uV for its input devices at typical and fast_hot. Each device is now nearly all thermal noise (47 of its 48 uV at fast_hot). Reaching 0.12 mV at fast_hot would need about 16 uA in stage 1 at typical, 3.5 uA more than now.
+
+The chain's own part rose, from 439 to 508 uV at its output at typical and from 467 to 537 uV at fast_hot. The seven comparators' gates were most of the capacitance on the preamplifier outputs, so with the smaller inputs the chain's bandwidth widened and more of its noise falls below 5 MHz. With 1 pF added to each preamplifier output in the chain noise deck (a trial, not kept) fast_hot gave 0.623 mV in all and 446 uV at the chain output. The preamplifier output's capacitance therefore trades the noise row against the settle row, and that choice belongs with the preamplifier.
+
+### Mismatch
+
+`signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27 -j 2`:
+
+| Figure | Value |
+|---|---|
+| cmp_offset_mv sigma, least, greatest | 0.79, -2.11, 1.17 mV |
+| comparator_share_db sigma | 0.18 dB |
+| code1_h_sigma | 0.97 dB |
+
+The earlier cell, with 48 um2 inputs, gave 1.29 mV. The comparator's share of 0.18 dB is inside its 0.2 dB of the sigma budget.
+
+The offsets bench runs comparator 1 with both pairs at one common mode, so it leaves out the random part of the common-mode difference. The common-mode deck over the same 30 samples, `signoff sim benches/records.toml cmp_common_mode --corner typical --samples 30`, gives the difference at pair 0 a mean of about 1.4 mV and a sigma of 0.80 mV (least -0.32 mV, greatest 3.03 mV). The common modes of the preamplifier and the ladder move together by 37 mV sigma, so their difference stays small. At 1.8 % per mV the sigma costs 0.07 dB at the input, which added in quadrature takes 0.971 dB to 0.973 dB.
+
+### Front
+
+| Row | Command | Result |
 |---|---|---|
-| cmp_offset_mv sigma | 2.00 mV | 2.04 mV |
-| cmp_offset_mv mean, least, greatest | 0.22, -5.39, 3.52 mV | 0.20, -5.62, 3.28 mV |
-| cmp_lag_mv | 0.38 to 0.62 | 0.37 to 0.61 |
-| cmp_decision_ns | 1.80 to 1.87 | 2.10 to 2.20 |
-| cmp_idd_ua | 4.37 to 4.40 | 4.35 to 4.40 |
+| thresholds_decisions | `signoff sim signoff/quosam.toml thresholds --corner typical` | 0 wrong decisions, every threshold 0.20 to 0.22 dB above nominal |
+| thresholds_decisions | same, `--corner slow_cold` and `--corner fast_hot` | 0 wrong decisions at both, code 1 at -1.40 dB (H) and -1.26 dB (L) at slow_cold, +1.29 dB (H) and +1.23 dB (L) at fast_hot |
+| settle | `signoff sim signoff/quosam.toml settle --corner slow_cold` | 0.795 us (0.80 us up to code 4, 0.59 us back to code 0), against 0.995 us with the earlier comparators |
+| settle | same, `--corner typical` and `--corner fast_hot` | 0.595 us and 0.495 us |
+| idd | `signoff sim signoff/quosam.toml supply --corner typical` | 90.8 uA at 400 mV and 85.7 uA with no input, against 92.5 and 87.9 uA with the earlier comparators |
 
-Common mode at the ends of its range, `--at vcm=...`. The preamplifier sits near vdd - 0.5 V, which is the lower value at each corner.
+The thresholds bench finds each threshold from the chain's curve, which the comparators move only through their load on the preamplifier. The shift of 0.2 dB is uniform and is the chain's.
 
-| Corner | vcm (V) | cmp_offset_mv | cmp_lag_mv | cmp_decision_ns | cmp_idd_ua |
-|---|---|---|---|---|---|
-| slow_cold | 1.10 | 0.00 | 0.57 | 2.32 | 2.82 |
-| slow_cold | 1.27 | 0.00 | 0.56 | 2.30 | 3.33 |
-| typical | 1.30 | 0.00 | 0.62 | 1.81 | 4.07 |
-| typical | 1.45 | 0.00 | 0.60 | 1.84 | 4.54 |
-| fast_hot | 1.48 | 0.00 | 0.20 | 1.61 | 5.52 |
-| fast_hot | 1.63 | 0.23 | 0.40 | 1.81 | 5.98 |
+### Supply current
 
-Balance at a large level, typical, `--at level=...`, with the bench's source impedances and with the reference pair given the signal pair's 100 kohm and 0.5 pF (`--at ref_length=100 --at ref_side=16`):
-
-| level (V) | Reference source | cmp_offset_mv | cmp_offset_source_mv |
-|---|---|---|---|
-| 0.6 | 150 kohm, 1 pF | -0.03 | 0.00 |
-| -0.6 | 150 kohm, 1 pF | 0.03 | 0.00 |
-| 0.8 | 150 kohm, 1 pF | -0.28 | -0.23 |
-| -0.8 | 150 kohm, 1 pF | 0.28 | 0.23 |
-| 0.6 | 100 kohm, 0.5 pF | 0.00 | 0.00 |
-| -0.6 | 100 kohm, 0.5 pF | 0.00 | 0.00 |
-
-The flip stays at its zero-level point within the resolution of the ramp, with either source impedance, because the inputs no longer draw charge each clock.
-
-## Front results
-
-A scratch deck, not a project bench, hangs the seven comparators on the real bias, preamplifier and ladder (range H). The detector is replaced by two DC sources on the preamplifier inputs, the clock comes through an inv_4, and the wire loads of quosam_front are added (40 fF on each preamplifier output, 10 fF on each tap, 30 fF on clk). For each comparator the deck first moves the preamplifier input by a secant on the operating point until the preamplifier differential equals the tap pair. It then bisects nine times over plus and minus 10 mV (30 mV for the last two comparators at slow_cold), each step an operating point followed by 0.6 us of transient. The flip point is the preamplifier differential averaged over the clock before the last decision, and it resolves 0.04 mV. The error is that point minus the tap level averaged over the same clock. We also list the common-mode difference, preamplifier minus tap pair.
-
-These runs used the preamplifier, ladder and bias schematics in the tree at the time, so the figures move when those cells change.
-
-| Comparator | Tap (mV), typical | Error typical (mV) | Error slow_cold (mV) | Error fast_hot (mV) |
-|---|---|---|---|---|
-| 1 | 37.27 | +0.17 | -0.86 | +0.50 |
-| 2 | 58.69 | +0.25 | -1.37 | +0.76 |
-| 3 | 91.89 | +0.37 | -2.25 | +1.13 |
-| 4 | 143.01 | +0.52 | -3.76 | +1.65 |
-| 5 | 220.83 | +0.67 | -6.55 | +2.41 |
-| 6 | 337.22 | +0.67 | -10.45 | +3.48 |
-| 7 | 501.59 | -0.41 | -14.45 | +5.09 |
-| Common-mode difference, comparator 1 to 7 | | -1.5 to +0.1 | +4.6 to +7.2 | -7.1 to -5.8 |
-
-At typical every comparator flips within 0.7 mV of its tap. At slow_cold and fast_hot the ladder centre sits 4.6 mV below and 7.1 mV above the preamplifier common mode, and the errors follow that difference. The preamplifier common mode also rises by 1.3 mV (fast_hot) to 2.6 mV (slow_cold) between the first and the last tap level.
-
-The same runs with the tap-1 common-mode difference taken out by a DC source in series with both signal inputs of every comparator (bench only) show what the cell itself contributes. What remains at the upper taps is the rise of the preamplifier common mode with level.
-
-| Comparator | Error typical (mV) | Error slow_cold (mV) | Error fast_hot (mV) |
-|---|---|---|---|
-| 1 | +0.02 | +0.02 | +0.06 |
-| 2 | -0.02 | -0.02 | +0.02 |
-| 3 | -0.02 | -0.10 | -0.02 |
-| 4 | -0.14 | -0.26 | -0.10 |
-| 5 | -0.37 | -0.78 | -0.26 |
-| 6 | -1.06 | -1.92 | -0.62 |
-| 7 | -3.18 | -5.75 | -1.55 |
-
-Within 1.5 mV at every tap and corner therefore needs the ladder centre to follow the preamplifier common mode to about 1 mV at each corner and over the range of levels.
+At typical comparator 1 draws 13.7 uA and each of comparators 2 to 7 1.8 uA, 24.7 uA in all against 26.9 uA for seven copies of the earlier cell (ramp deck at the preamplifier's common mode, clocked at 10 MHz).
 
 ## Load on the preamplifier
 
-Each input is the gate of a saturated 48 um2 device, about 270 fF. Seven comparators put about 1.9 pF on each preamplifier output, a static load that does not depend on the clock, so this cell sets most of the preamplifier pole (75k against about 2 pF). The inputs were doubled from 24 um2 to bring the code-1 sigma under 1 dB (`runs/attempts/code1_h_sigma.md`). The offset fell from 2.06 to 1.29 mV sigma, and the settle row moved from 0.60 to 0.80 us at typical and from 0.70 to 0.90 us at slow_cold. At the crossing ff, 1.62 V, 85 C with resistors high the preamplifier output needs about 1 us to reach 95 % of a step (`runs/crossings/summary.md`).
-
-## Noise
-
-Stages 1 and 2 are static, so ngspice's .noise applies to them directly. With clk low and the inputs at vdd - 0.5 V, the noise at `gain_p` - `gain_n` referred to the input differential is:
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| density at 10 kHz (nV per root Hz) | 275 | 248 | 293 |
-| density at 1 MHz (nV per root Hz) | 200 | 181 | 214 |
-| input-referred, 1 kHz to 5 MHz (uV rms) | 436 | 395 | 467 |
-| output noise over the DC gain, 1 kHz to 1 GHz (uV rms) | 354 | 288 | 427 |
-
-The table above was made before the noise bench checked that res_high_po makes thermal noise in .noise, which it does in this kit (the bench's resistor check passes at every corner). The noise bench now runs this cell with clk low at the preamplifier's common mode and counts its four input devices, the signal pair and the reference pair, as the specification's row names them. With the 24 um2 inputs they gave 445 uV rms at the input over 1 kHz to 5 MHz at typical, about 220 uV each, and the whole continuous path 489 uV. With the 48 um2 inputs the four devices give 348 uV (`runs/attempts/noise.md`, attempt 3). This is a large part of the noise row's miss (`runs/attempts/noise.md`).
-
-## Supply current
-
-In the bench at vcm = vdd - 0.4 V the cell draws 4.38 uA at typical, and 4.07 uA at the preamplifier common mode of vdd - 0.5 V. Stage 1 takes 2.6 uA, stage 2 0.67 uA and the latch with its SR latch the rest, about 0.8 uA. Seven comparators draw about 29 uA at typical. The stage-1 current buys the overdrive that sets the common-mode rejection, and halving it would cost about 30 % of that rejection. Both resistor tails make the current follow the input common mode, hence 2.8 uA at slow_cold and 5.5 uA at fast_hot.
+In weak inversion an input gate holds much less channel charge than the earlier cell's 48 um2 devices in strong inversion, about 270 fF each. The preamplifier's outputs see comparator 1's 128 um2 inputs and six sets of 24 um2 inputs. The lighter load took 0.1 us off the settle row at slow_cold (0.995 to 0.895 us with the first sizing of comparators 2 to 7) and widened the chain's noise bandwidth.
 
 ## Not run
 
-- Mismatch at slow_cold and fast_hot, and at a large level.
-- Layout and extraction. The cell is a schematic with estimated wire loads, and the large stage-1 loads (2 x 830 um2) and the input devices need a common-centroid placement that is not drawn.
-
-The front results above were made with an earlier preamplifier, ladder and bias. With the present chain the thresholds bench finds no wrong decision at any corner, and the offsets bench gives this cell's offset a sigma of 1.29 mV over its 30 samples at typical and 27 C with the 48 um2 inputs (`runs/attempts/code1_h_sigma.md`, attempt 3).
+- Mismatch at slow_cold and fast_hot, and mismatch of comparators 2 to 7.
+- The common-mode difference during a staircase, with the clock running.
+- Layout and extraction. Both cells are schematics with estimated wire loads.
