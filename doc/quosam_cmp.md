@@ -98,7 +98,7 @@ The deck holds the bias, detector, preamplifier and ladder of range H. A DC sour
 | gain ratio at the front's difference, range H | 0.9753 | 0.9936 | 0.9795 |
 | gain ratio at the front's difference, range L | 0.9812 | 1.0195 | 0.9826 |
 
-The ratio moves 1.8 % per mV at typical, 2.4 % at slow_cold and 1.5 % at fast_hot, against 0.28, 0.46 and 0.18 % with the earlier strong-inversion inputs. Both pairs sit at 0.93 V at slow_cold, above the 0.9 V that the stage needs.
+The ratio moves 1.8 % per mV at typical, 2.4 % at slow_cold and 1.5 % at fast_hot, against 0.28, 0.46 and 0.18 % with the earlier strong-inversion inputs. Both pairs sit at 0.93 V at slow_cold, above the 0.9 V floor (QUOSAM architecture, Budgets).
 
 The chain's output grows as the input amplitude to the power 1.94 at the range H code-1 threshold and 1.81 at the range L one (slopes from the typical thresholds curve, `signoff sim signoff/quosam.toml thresholds --corner typical`). A gain ratio r then moves the threshold by 20 log10(r) / 1.94 dB in range H.
 
@@ -154,21 +154,21 @@ The noise bench runs comparator 1's cell with clk low at the preamplifier's comm
 | chain_output_uv_rms | 508 | 531 | 537 |
 | input_mv_rms | 0.562 | 0.434 | 0.744 |
 
-The earlier cell gave 381 and 503 uV for its input devices at typical and fast_hot. Each device is now nearly all thermal noise (47 of its 48 uV at fast_hot). Reaching 0.12 mV at fast_hot would need about 16 uA in stage 1 at typical, 3.5 uA more than now.
+With the earlier cell the same command gave 381, 261 and 503 uV for its input devices and 0.611, 0.445 and 0.811 mV in all, at typical, slow_cold and fast_hot. Each device is now nearly all thermal noise (47 of its 48 uV at fast_hot). Reaching 0.12 mV at fast_hot would need about 16 uA in stage 1 at typical, 3.5 uA more than now.
 
-The chain's own part rose, from 439 to 508 uV at its output at typical and from 467 to 537 uV at fast_hot. The seven comparators' gates were most of the capacitance on the preamplifier outputs, so with the smaller inputs the chain's bandwidth widened and more of its noise falls below 5 MHz. With 1 pF added to each preamplifier output in the chain noise deck (a trial, not kept) fast_hot gave 0.623 mV in all and 446 uV at the chain output. The preamplifier output's capacitance therefore trades the noise row against the settle row, and that choice belongs with the preamplifier.
+The chain's own part rose, at its output from 439 to 508 uV at typical, from 448 to 531 uV at slow_cold and from 467 to 537 uV at fast_hot. The seven comparators' gates were most of the capacitance on the preamplifier outputs, so with the smaller inputs the chain's bandwidth widened and more of its noise falls below 5 MHz. With 1 pF added to each preamplifier output in the chain noise deck (a trial, not kept) fast_hot gave 0.623 mV in all and 446 uV at the chain output. The preamplifier output's capacitance therefore trades the noise row against the settle row, and that choice belongs with the preamplifier.
 
 ### Mismatch
 
-`signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27 -j 2`:
+`signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27 -j 2`, and the same with `--at temp=85`:
 
-| Figure | Value |
-|---|---|
-| cmp_offset_mv sigma, least, greatest | 0.79, -2.11, 1.17 mV |
-| comparator_share_db sigma | 0.18 dB |
-| code1_h_sigma | 0.97 dB |
+| Figure | 27 C | 85 C |
+|---|---|---|
+| cmp_offset_mv sigma, least, greatest | 0.79, -2.11, 1.17 mV | 0.79, -2.11, 1.17 mV |
+| comparator_share_db sigma | 0.18 dB | 0.19 dB |
+| code1_h_sigma | 0.971 dB | 0.973 dB |
 
-The earlier cell, with 48 um2 inputs, gave 1.29 mV. The comparator's share of 0.18 dB is inside its 0.2 dB of the sigma budget.
+The earlier cell, with 48 um2 inputs, gave 1.29 mV and a code1_h_sigma of 0.99 dB (`runs/attempts/code1_h_sigma.md`, attempt 3). The comparator's share of 0.18 to 0.19 dB is inside its 0.2 dB of the sigma budget.
 
 The offsets bench runs comparator 1 with both pairs at one common mode, so it leaves out the random part of the common-mode difference. The common-mode deck over the same 30 samples, `signoff sim benches/records.toml cmp_common_mode --corner typical --samples 30`, gives the difference at pair 0 a mean of about 1.4 mV and a sigma of 0.80 mV (least -0.32 mV, greatest 3.03 mV). The common modes of the preamplifier and the ladder move together by 37 mV sigma, so their difference stays small. At 1.8 % per mV the sigma costs 0.07 dB at the input, which added in quadrature takes 0.971 dB to 0.973 dB.
 
