@@ -30,8 +30,8 @@ N -1000 -180 -1060 -180 {lab=q}
 C {lab_pin.sym} -1060 -180 0 0 {name=l8 sig_type=std_logic lab=q}
 T {STAGE 1, FOUR-INPUT TRANSCONDUCTOR} -700 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -560 0 0 {name=M_INP
-W=2.4
-L=10
+W=1.2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,10 +51,10 @@ N -620 -560 -660 -560 {lab=inp}
 C {lab_pin.sym} -660 -560 0 0 {name=l11 sig_type=std_logic lab=inp}
 N -580 -560 -540 -560 {lab=vss}
 C {lab_pin.sym} -540 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {24 um2 for no missing code, L=10 keeps src up at slow_cold} -520 -540 0 0 0.2 0.2 {}
+T {24 um2 for no missing code, L=20 keeps the common-mode gain small} -520 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -560 0 0 {name=M_REFN
-W=2.4
-L=10
+W=1.2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,10 +74,10 @@ N -200 -560 -240 -560 {lab=refn}
 C {lab_pin.sym} -240 -560 0 0 {name=l15 sig_type=std_logic lab=refn}
 N -160 -560 -120 -560 {lab=vss}
 C {lab_pin.sym} -120 -560 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {24 um2 for no missing code, L=10 keeps src up at slow_cold} -100 -540 0 0 0.2 0.2 {}
+T {24 um2 for no missing code, L=20 keeps the common-mode gain small} -100 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -560 0 0 {name=M_INN
-W=2.4
-L=10
+W=1.2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -97,10 +97,10 @@ N 220 -560 180 -560 {lab=inn}
 C {lab_pin.sym} 180 -560 0 0 {name=l19 sig_type=std_logic lab=inn}
 N 260 -560 300 -560 {lab=vss}
 C {lab_pin.sym} 300 -560 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {24 um2 for no missing code, L=10 keeps src up at slow_cold} 320 -540 0 0 0.2 0.2 {}
+T {24 um2 for no missing code, L=20 keeps the common-mode gain small} 320 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -560 0 0 {name=M_REFP
-W=2.4
-L=10
+W=1.2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,7 +120,7 @@ N 640 -560 600 -560 {lab=refp}
 C {lab_pin.sym} 600 -560 0 0 {name=l23 sig_type=std_logic lab=refp}
 N 680 -560 720 -560 {lab=vss}
 C {lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {24 um2 for no missing code, L=10 keeps src up at slow_cold} 740 -540 0 0 0.2 0.2 {}
+T {24 um2 for no missing code, L=20 keeps the common-mode gain small} 740 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -280 0 0 {name=R_TAIL
 W=0.35
 L=620
