@@ -34,14 +34,15 @@ Operating points of the cell alone with clk low and all four inputs at the pream
 
 ### Comparators 2 to 7
 
-The input devices are W = 2.4, L = 10 (24 um2), which keeps `src` at 0.25 V at slow_cold. The 610k tail gives stage 1 about 0.7 uA at typical. The loads are 625k and drop 0.2 V for a stage gain near 2, which keeps the stage-1 pole near 5 MHz. With 1.25M loads (gain 4) the ramp deck read a lag of 0.63 mV against 0.16 mV (about 130 ns against 35 ns of delay), and the settle row at slow_cold was 0.895 us against 0.795 us with the 625k loads. Stage 2 runs at 0.3 uA with W = 4, L = 2 devices and 1.0M loads, a gain near 3.5. The static current of stages 1 and 2 is 1.0 uA at typical, against 3.3 uA in the earlier cell.
+The input devices are W = 1.2, L = 20 (24 um2) and run in strong inversion. A first sizing in weak inversion (W = 2.4, L = 10) lost code 4 after the supply ramp of the whole bench, because the ladder's taps and common mode settle slowly after power-up and a weak-inversion stage moves its balance by about 1.5 mV per mV of common-mode difference at tap pair 3 (failure note "Code 3 for code 4 after the supply ramp"). The 610k tail gives stage 1 about 0.56 uA at typical. At slow_cold the inputs run near weak inversion (gm/Id of 17.7), which is where the common mode still matters (see Open items). The loads are 625k and drop about 0.2 V, which keeps the stage-1 pole near 5 MHz. With 1.25M loads the ramp deck read a lag of 0.63 mV against 0.16 mV (about 130 ns against 35 ns of delay), and the settle row at slow_cold was 0.895 us against 0.795 us with the 625k loads (both with the first sizing of the inputs). Stage 2 runs at 0.3 uA with W = 4, L = 2 devices and 1.0M loads, a gain near 3.5. The static current of stages 1 and 2 is about 1 uA at typical, against 3.3 uA in the earlier cell.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| stage-1 current (uA) | 0.67 | 0.38 | 1.02 |
-| stage-2 current (uA) | 0.33 | 0.26 | 0.41 |
-| `src` (V) | 0.41 | 0.25 | 0.58 |
-| `amp_p`, `amp_n` (V) | 1.59 | 1.49 | 1.68 |
+| stage-1 current (uA) | 0.56 | 0.30 | 0.87 |
+| gm/Id of an input device (1/V) | 12.6 | 17.7 | 9.6 |
+| stage-2 current (uA) | 0.34 | 0.27 | 0.42 |
+| `src` (V) | 0.34 | 0.20 | 0.49 |
+| `amp_p`, `amp_n` (V) | 1.62 | 1.52 | 1.73 |
 
 These come from the same operating points as the table for comparator 1.
 
@@ -62,7 +63,7 @@ The netlist port order is `vdd vss clk inp inn refp refn q` in both cells.
 
 | Devices | quosam_cmp_code1 | quosam_cmp | Reason |
 |---|---|---|---|
-| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 32/4 | nfet_01v8 2.4/10 | comparator 1 for noise and offset, comparators 2 to 7 for no missing code |
+| M_INP, M_REFN, M_INN, M_REFP | nfet_01v8 32/4 | nfet_01v8 1.2/20 | comparator 1 for noise and offset, comparators 2 to 7 for no missing code and a small common-mode gain |
 | R_TAIL | res_high_po 0.69/74, 35k | 0.35/620, 610k | stage-1 current |
 | R_LOAD_P, R_LOAD_N | res_high_po 1/255, 80k | 0.35/640, 625k | stage-1 gain, and the load's share of comparator 1's offset |
 | M_GAIN_P, M_GAIN_N | nfet_01v8 8/2 | nfet_01v8 4/2 | comparators 2 to 7 with a small gate on the stage-1 pole |
@@ -137,9 +138,9 @@ The same deck with `quosam_cmp` in place of the cell under test (scratch copy of
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| cmp_lag_mv | 0.16 | 0.57 | 0.21 |
-| cmp_decision_ns, 4 mV overdrive | 1.89 | 2.36 | 1.65 |
-| cmp_idd_ua, clocked at 10 MHz | 1.83 | 1.34 | 2.49 |
+| cmp_lag_mv | 0.63 | 0.57 | 0.21 |
+| cmp_decision_ns, 4 mV overdrive | 1.99 | 2.46 | 1.75 |
+| cmp_idd_ua, clocked at 10 MHz | 1.73 | 1.27 | 2.36 |
 
 About 0.85 uA of each comparator's current at typical is the latch's switching at 10 MHz.
 
@@ -151,12 +152,12 @@ The noise bench runs comparator 1's cell with clk low at the preamplifier's comm
 |---|---|---|---|
 | comparator1_inputs_uv_rms | 105 | 75 | 134 |
 | comparator_uv_rms, at its own input | 96.6 | 92.9 | 98.6 |
-| chain_output_uv_rms | 508 | 531 | 537 |
-| input_mv_rms | 0.562 | 0.434 | 0.744 |
+| chain_output_uv_rms | 495 | 514 | 524 |
+| input_mv_rms | 0.548 | 0.420 | 0.727 |
 
 With the earlier cell the same command gave 381, 261 and 503 uV for its input devices and 0.611, 0.445 and 0.811 mV in all, at typical, slow_cold and fast_hot. Each device is now nearly all thermal noise (47 of its 48 uV at fast_hot). Reaching 0.12 mV at fast_hot would need about 16 uA in stage 1 at typical, 3.5 uA more than now.
 
-The chain's own part rose, at its output from 439 to 508 uV at typical, from 448 to 531 uV at slow_cold and from 467 to 537 uV at fast_hot. The seven comparators' gates were most of the capacitance on the preamplifier outputs, so with the smaller inputs the chain's bandwidth widened and more of its noise falls below 5 MHz. With 1 pF added to each preamplifier output in the chain noise deck (a trial, not kept) fast_hot gave 0.623 mV in all and 446 uV at the chain output. The preamplifier output's capacitance therefore trades the noise row against the settle row, and that choice belongs with the preamplifier.
+The chain's own part rose, at its output from 439 to 495 uV at typical, from 448 to 514 uV at slow_cold and from 467 to 524 uV at fast_hot. The seven comparators' gates were most of the capacitance on the preamplifier outputs, so with the smaller inputs the chain's bandwidth widened and more of its noise falls below 5 MHz. With 1 pF added to each preamplifier output in the chain noise deck (a trial with the first sizing of comparators 2 to 7, not kept) fast_hot gave 0.623 mV in all and 446 uV at the chain output, against 0.744 mV and 537 uV without it. The preamplifier output's capacitance therefore trades the noise row against the settle row, and that choice belongs with the preamplifier.
 
 ### Mismatch
 
@@ -177,23 +178,27 @@ The offsets bench runs comparator 1 with both pairs at one common mode, so it le
 | Row | Command | Result |
 |---|---|---|
 | thresholds_decisions | `signoff sim signoff/quosam.toml thresholds --corner typical` | 0 wrong decisions, every threshold 0.20 to 0.22 dB above nominal |
-| thresholds_decisions | same, `--corner slow_cold` and `--corner fast_hot` | 0 wrong decisions at both, code 1 at -1.40 dB (H) and -1.26 dB (L) at slow_cold, +1.29 dB (H) and +1.23 dB (L) at fast_hot |
-| settle | `signoff sim signoff/quosam.toml settle --corner slow_cold` | 0.795 us (0.80 us up to code 4, 0.59 us back to code 0), against 0.995 us with the earlier comparators |
-| settle | same, `--corner typical` and `--corner fast_hot` | 0.595 us and 0.495 us |
-| idd | `signoff sim signoff/quosam.toml supply --corner typical` | 90.8 uA at 400 mV and 85.7 uA with no input, against 92.5 and 87.9 uA with the earlier comparators |
+| thresholds_decisions | same, `--corner slow_cold` and `--corner fast_hot`, first sizing of comparators 2 to 7 | 0 wrong decisions at both, code 1 at -1.40 dB (H) and -1.26 dB (L) at slow_cold, +1.29 dB (H) and +1.23 dB (L) at fast_hot |
+| settle | `signoff sim signoff/quosam.toml settle --corner slow_cold` | 0.695 us, against 0.995 us with the earlier comparators |
+| settle | same, `--corner typical` and `--corner fast_hot` | SETTLE_OTHER |
+| function | `signoff sim signoff/quosam.toml whole --corner typical` | 0 errors, codes_typical 0, code7_l 322.9 mV |
+| function | same, `--corner slow_cold` | 1 error, see Open items |
+| function | same, `--corner fast_hot`, first sizing of comparators 2 to 7 | 0 errors, code7_l 350.3 mV |
+| idd | `signoff sim signoff/quosam.toml supply --corner typical` | SUPPLY_NOW |
 
 The thresholds bench finds each threshold from the chain's curve, which the comparators move only through their load on the preamplifier. The shift of 0.2 dB is uniform and is the chain's.
 
 ### Supply current
 
-At typical comparator 1 draws 13.7 uA and each of comparators 2 to 7 1.8 uA, 24.7 uA in all against 26.9 uA for seven copies of the earlier cell (ramp deck at the preamplifier's common mode, clocked at 10 MHz).
+At typical comparator 1 draws 13.7 uA and each of comparators 2 to 7 1.7 uA, 24.1 uA in all against 26.9 uA for seven copies of the earlier cell (ramp deck at the preamplifier's common mode, clocked at 10 MHz).
 
 ## Load on the preamplifier
 
-In weak inversion an input gate holds much less channel charge than the earlier cell's 48 um2 devices in strong inversion, about 270 fF each. The preamplifier's outputs see comparator 1's 128 um2 inputs and six sets of 24 um2 inputs. The lighter load took 0.1 us off the settle row at slow_cold (0.995 to 0.895 us with the first sizing of comparators 2 to 7) and widened the chain's noise bandwidth.
+The earlier cell's 48 um2 inputs in strong inversion put about 270 fF each on the preamplifier outputs. Comparator 1's 128 um2 inputs are in weak inversion and hold much less channel charge, and comparators 2 to 7 have 24 um2 inputs. The lighter load took 0.1 us off the settle row at slow_cold (0.995 to 0.895 us with the first sizing of comparators 2 to 7) and widened the chain's noise bandwidth.
 
-## Not run
+## Open items
 
+- The supply-ramp segment of the whole bench ends at code 3 instead of 4 at slow_cold (function row). After the ramp the ladder's taps and common mode settle slowly. In a copy of the segment's deck at slow_cold with the earlier comparators (scratch run), the reference pair of comparator 4 sat 53 mV above the preamplifier's common mode and tap pair 3 read 57.4 mV against a chain output of 93.7 mV between 6.5 and 7.5 us. The earlier strong-inversion inputs read code 4 there. Comparators 2 to 7 at a third of the current run near weak inversion at slow_cold, and their balance still moves too far. Either the ladder's common mode must follow the preamplifier's more closely by the end of the start-up hold, or comparators 2 to 7 need more overdrive at slow_cold, which costs current. Neither has been run yet.
 - Mismatch at slow_cold and fast_hot, and mismatch of comparators 2 to 7.
 - The common-mode difference during a staircase, with the clock running.
 - Layout and extraction. Both cells are schematics with estimated wire loads.
