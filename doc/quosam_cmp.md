@@ -180,11 +180,11 @@ The offsets bench runs comparator 1 with both pairs at one common mode, so it le
 | thresholds_decisions | `signoff sim signoff/quosam.toml thresholds --corner typical` | 0 wrong decisions, every threshold 0.20 to 0.22 dB above nominal |
 | thresholds_decisions | same, `--corner slow_cold` and `--corner fast_hot`, first sizing of comparators 2 to 7 | 0 wrong decisions at both, code 1 at -1.40 dB (H) and -1.26 dB (L) at slow_cold, +1.29 dB (H) and +1.23 dB (L) at fast_hot |
 | settle | `signoff sim signoff/quosam.toml settle --corner slow_cold` | 0.695 us, against 0.995 us with the earlier comparators |
-| settle | same, `--corner typical` and `--corner fast_hot` | SETTLE_OTHER |
+| settle | same, `--corner typical` and `--corner fast_hot` | 0.595 us and 0.595 us, against 0.795 and 0.695 us with the earlier comparators |
 | function | `signoff sim signoff/quosam.toml whole --corner typical` | 0 errors, codes_typical 0, code7_l 322.9 mV |
 | function | same, `--corner slow_cold` | 1 error, see Open items |
 | function | same, `--corner fast_hot`, first sizing of comparators 2 to 7 | 0 errors, code7_l 350.3 mV |
-| idd | `signoff sim signoff/quosam.toml supply --corner typical` | SUPPLY_NOW |
+| idd | `signoff sim signoff/quosam.toml supply --corner typical` | 89.5 uA at 400 mV and 85.0 uA with no input, against 92.5 and 87.9 uA with the earlier comparators |
 
 The thresholds bench finds each threshold from the chain's curve, which the comparators move only through their load on the preamplifier. The shift of 0.2 dB is uniform and is the chain's.
 
