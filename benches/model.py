@@ -3,11 +3,12 @@ import subprocess
 import sys
 
 from quosam import MeasurementError, crossing, read_figures, read_wrdata
-from quosam.bench import ROOT, Corner, emit
+from quosam.bench import DECKS, ROOT, Corner, emit
 from quosam.chain import chain_staircase, tap_levels
 from quosam.model import (agreement_db, fit_law, fit_preamp, parameter_file, read_model_output)
+from quosam.spice import read_probes
 
-from benches.noise import band_rms, comparator_pairs
+from benches.noise import chain_groups, chain_noise, comparator_inputs, comparator_noise
 
 # Zero, then 2 dB steps from 10 to 400 mV peak. The law is fitted from 20 mV up, where the
 # detector output is well above the settling error of its average.
@@ -79,10 +80,11 @@ def main():
     prbs_chain, _, prbs_gain, prbs_knee = law(corner, "prbs7")
     preamp_gain, preamp_limit = preamp(corner)
     taps = tap_levels(corner, "taps")
-    chain_rms, log = band_rms(corner, "chain_noise", "chain_noise.sp", "chain_noise.txt",
-                              "onoise_spectrum")
-    common = read_figures(log, ["common"])["common"]
-    comparator_rms, _ = comparator_pairs(corner, common)
+    probes = read_probes(DECKS / "probes.inc")
+    chain_power, _, common = chain_noise(corner, chain_groups(probes))
+    comparator_powers, _ = comparator_noise(corner, common, comparator_inputs(probes))
+    chain_rms = math.sqrt(chain_power)
+    comparator_rms = math.sqrt(sum(comparator_powers.values()))
     ramp = corner.run_deck("comparator", "cmp_ramp.sp", {"vcm": f"{common:.6f}"})
     offset = read_figures(ramp, ["cmp_offset_mv"])["cmp_offset_mv"]
 

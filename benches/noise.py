@@ -39,6 +39,13 @@ def chain_groups(probes):
     return groups + BLOCK_GROUPS
 
 
+def comparator_inputs(probes):
+    inputs = probes.get("comparator_inputs")
+    if not inputs:
+        raise MeasurementError("probes.inc does not set comparator_inputs")
+    return (inputs,) if isinstance(inputs, str) else inputs
+
+
 def resistor_check(corner):
     """Fail unless a res_high_po divider makes its thermal noise in .noise at this corner."""
     log = corner.run_deck("resistor_noise", "resistor_noise.sp")
@@ -95,10 +102,7 @@ def main():
     corner = Corner()
     probes = read_probes(DECKS / "probes.inc")
     groups = chain_groups(probes)
-    inputs = probes.get("comparator_inputs")
-    if not inputs:
-        raise MeasurementError("probes.inc does not set comparator_inputs")
-    inputs = (inputs,) if isinstance(inputs, str) else inputs
+    inputs = comparator_inputs(probes)
     resistor_check(corner)
 
     chain_power, powers, common = chain_noise(corner, groups)

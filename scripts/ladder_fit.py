@@ -18,6 +18,7 @@ from quosam.ladder import read_thresholds_log, refit, targets  # noqa: E402
 # R1 is the top, R2 to R10 the upper segments from pair 9 down to pair 1, R11 the centre and
 # R12 to R20 the lower segments from pair 1 down to pair 9.
 DEVICE = re.compile(r"(name=R(\d+)[a-d]? W=1\.41 L=)([0-9.]+)")
+PLACED = re.compile(r"^C {sky130_fd_pr/res_high_po.sym} 0 (-?\d+) 0 0 {name=R(\d+) ", re.MULTILINE)
 
 
 def lengths_of(text):
@@ -40,6 +41,18 @@ def write_lengths(text, lengths):
     for k, length in enumerate(lengths["segments"], start=1):
         new[11 - k] = length
         new[11 + k] = length
+    old = lengths_of(text)
+    old = {1: old["top"], 11: old["centre"],
+           **{11 - k: length for k, length in enumerate(old["segments"], start=1)},
+           **{11 + k: length for k, length in enumerate(old["segments"], start=1)}}
+
+    # Each resistor's label sits 10 units above it and gives its value in kilohms.
+    for match in PLACED.finditer(text):
+        index, y = int(match.group(2)), int(match.group(1))
+        label = re.compile(rf"^(T {{[^}}]*?)([0-9.]+)k([^}}]*}} 60 {y - 10} )", re.MULTILINE)
+        text = label.sub(lambda found: f"{found.group(1)}"
+                         f"{float(found.group(2)) * new[index] / old[index]:.2f}k{found.group(3)}",
+                         text, count=1)
     return DEVICE.sub(lambda match: f"{match.group(1)}{new[int(match.group(2))]:.2f}", text)
 
 

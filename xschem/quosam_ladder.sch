@@ -25,346 +25,346 @@ C {opin.sym} -660 -40 0 0 {name=p17 lab=refn5}
 C {opin.sym} -660 0 0 0 {name=p18 lab=refn6}
 C {ipin.sym} -660 40 0 0 {name=p19 lab=vcm}
 T {STRING, four equal strings in parallel, pair k at plus and minus half its level about the preamplifier common mode} 0 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -680 0 0 {name=R1 W=1.41 L=735.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -680 0 0 {name=R1 W=1.41 L=714.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -710 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -650 0 1 {name=l2 lab=t9p}
 C {lab_pin.sym} -20 -680 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -680 0 0 {name=R1b W=1.41 L=735.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -680 0 0 {name=R1b W=1.41 L=714.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -710 0 1 {name=l1bt lab=vdd}
 C {lab_pin.sym} 320 -650 0 1 {name=l1bb lab=t9p}
 C {lab_pin.sym} 300 -680 0 0 {name=l1bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -680 0 0 {name=R1c W=1.41 L=735.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -680 0 0 {name=R1c W=1.41 L=714.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -710 0 1 {name=l1ct lab=vdd}
 C {lab_pin.sym} 440 -650 0 1 {name=l1cb lab=t9p}
 C {lab_pin.sym} 420 -680 0 0 {name=l1cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -680 0 0 {name=R1d W=1.41 L=735.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -680 0 0 {name=R1d W=1.41 L=714.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -710 0 1 {name=l1dt lab=vdd}
 C {lab_pin.sym} 560 -650 0 1 {name=l1db lab=t9p}
 C {lab_pin.sym} 540 -680 0 0 {name=l1ds lab=vss}
-T {top 169.6k, trimmed so the centre sits 1.5 mV under the preamplifier common mode at typical} 60 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -580 0 0 {name=R2 W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+T {top 164.78k, trimmed so the centre sits 1.5 mV under the preamplifier common mode at typical} 60 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -580 0 0 {name=R2 W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -610 0 1 {name=l4 lab=t9p}
 C {lab_pin.sym} 0 -550 0 1 {name=l5 lab=t8p}
 C {lab_pin.sym} -20 -580 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -580 0 0 {name=R2b W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -580 0 0 {name=R2b W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -610 0 1 {name=l2bt lab=t9p}
 C {lab_pin.sym} 320 -550 0 1 {name=l2bb lab=t8p}
 C {lab_pin.sym} 300 -580 0 0 {name=l2bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -580 0 0 {name=R2c W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -580 0 0 {name=R2c W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -610 0 1 {name=l2ct lab=t9p}
 C {lab_pin.sym} 440 -550 0 1 {name=l2cb lab=t8p}
 C {lab_pin.sym} 420 -580 0 0 {name=l2cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -580 0 0 {name=R2d W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -580 0 0 {name=R2d W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -610 0 1 {name=l2dt lab=t9p}
 C {lab_pin.sym} 560 -550 0 1 {name=l2db lab=t8p}
 C {lab_pin.sym} 540 -580 0 0 {name=l2ds lab=vss}
-T {33.53k} 60 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -480 0 0 {name=R3 W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+T {34.36k} 60 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -480 0 0 {name=R3 W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -510 0 1 {name=l7 lab=t8p}
 C {lab_pin.sym} 0 -450 0 1 {name=l8 lab=t7p}
 C {lab_pin.sym} -20 -480 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -480 0 0 {name=R3b W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -480 0 0 {name=R3b W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -510 0 1 {name=l3bt lab=t8p}
 C {lab_pin.sym} 320 -450 0 1 {name=l3bb lab=t7p}
 C {lab_pin.sym} 300 -480 0 0 {name=l3bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -480 0 0 {name=R3c W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -480 0 0 {name=R3c W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -510 0 1 {name=l3ct lab=t8p}
 C {lab_pin.sym} 440 -450 0 1 {name=l3cb lab=t7p}
 C {lab_pin.sym} 420 -480 0 0 {name=l3cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -480 0 0 {name=R3d W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -480 0 0 {name=R3d W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -510 0 1 {name=l3dt lab=t8p}
 C {lab_pin.sym} 560 -450 0 1 {name=l3db lab=t7p}
 C {lab_pin.sym} 540 -480 0 0 {name=l3ds lab=vss}
-T {27.25k} 60 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -380 0 0 {name=R4 W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+T {27.56k} 60 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -380 0 0 {name=R4 W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -410 0 1 {name=l10 lab=t7p}
 C {lab_pin.sym} 0 -350 0 1 {name=l11 lab=t6p}
 C {lab_pin.sym} -20 -380 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -380 0 0 {name=R4b W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -380 0 0 {name=R4b W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -410 0 1 {name=l4bt lab=t7p}
 C {lab_pin.sym} 320 -350 0 1 {name=l4bb lab=t6p}
 C {lab_pin.sym} 300 -380 0 0 {name=l4bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -380 0 0 {name=R4c W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -380 0 0 {name=R4c W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -410 0 1 {name=l4ct lab=t7p}
 C {lab_pin.sym} 440 -350 0 1 {name=l4cb lab=t6p}
 C {lab_pin.sym} 420 -380 0 0 {name=l4cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -380 0 0 {name=R4d W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -380 0 0 {name=R4d W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -410 0 1 {name=l4dt lab=t7p}
 C {lab_pin.sym} 560 -350 0 1 {name=l4db lab=t6p}
 C {lab_pin.sym} 540 -380 0 0 {name=l4ds lab=vss}
-T {20.63k} 60 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -280 0 0 {name=R5 W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+T {21.20k} 60 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -280 0 0 {name=R5 W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -310 0 1 {name=l13 lab=t6p}
 C {lab_pin.sym} 0 -250 0 1 {name=l14 lab=t5p}
 C {lab_pin.sym} -20 -280 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -280 0 0 {name=R5b W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -280 0 0 {name=R5b W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -310 0 1 {name=l5bt lab=t6p}
 C {lab_pin.sym} 320 -250 0 1 {name=l5bb lab=t5p}
 C {lab_pin.sym} 300 -280 0 0 {name=l5bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -280 0 0 {name=R5c W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -280 0 0 {name=R5c W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -310 0 1 {name=l5ct lab=t6p}
 C {lab_pin.sym} 440 -250 0 1 {name=l5cb lab=t5p}
 C {lab_pin.sym} 420 -280 0 0 {name=l5cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -280 0 0 {name=R5d W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -280 0 0 {name=R5d W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -310 0 1 {name=l5dt lab=t6p}
 C {lab_pin.sym} 560 -250 0 1 {name=l5db lab=t5p}
 C {lab_pin.sym} 540 -280 0 0 {name=l5ds lab=vss}
-T {15.27k} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -180 0 0 {name=R6 W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+T {16.10k} 60 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -180 0 0 {name=R6 W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -210 0 1 {name=l16 lab=t5p}
 C {lab_pin.sym} 0 -150 0 1 {name=l17 lab=t4p}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -180 0 0 {name=R6b W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -180 0 0 {name=R6b W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -210 0 1 {name=l6bt lab=t5p}
 C {lab_pin.sym} 320 -150 0 1 {name=l6bb lab=t4p}
 C {lab_pin.sym} 300 -180 0 0 {name=l6bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -180 0 0 {name=R6c W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -180 0 0 {name=R6c W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -210 0 1 {name=l6ct lab=t5p}
 C {lab_pin.sym} 440 -150 0 1 {name=l6cb lab=t4p}
 C {lab_pin.sym} 420 -180 0 0 {name=l6cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -180 0 0 {name=R6d W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -180 0 0 {name=R6d W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -210 0 1 {name=l6dt lab=t5p}
 C {lab_pin.sym} 560 -150 0 1 {name=l6db lab=t4p}
 C {lab_pin.sym} 540 -180 0 0 {name=l6ds lab=vss}
-T {11.04k} 60 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R7 W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+T {11.56k} 60 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R7 W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -110 0 1 {name=l19 lab=t4p}
 C {lab_pin.sym} 0 -50 0 1 {name=l20 lab=t3p}
 C {lab_pin.sym} -20 -80 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -80 0 0 {name=R7b W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -80 0 0 {name=R7b W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -110 0 1 {name=l7bt lab=t4p}
 C {lab_pin.sym} 320 -50 0 1 {name=l7bb lab=t3p}
 C {lab_pin.sym} 300 -80 0 0 {name=l7bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 -80 0 0 {name=R7c W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 -80 0 0 {name=R7c W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -110 0 1 {name=l7ct lab=t4p}
 C {lab_pin.sym} 440 -50 0 1 {name=l7cb lab=t3p}
 C {lab_pin.sym} 420 -80 0 0 {name=l7cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 -80 0 0 {name=R7d W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -80 0 0 {name=R7d W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -110 0 1 {name=l7dt lab=t4p}
 C {lab_pin.sym} 560 -50 0 1 {name=l7db lab=t3p}
 C {lab_pin.sym} 540 -80 0 0 {name=l7ds lab=vss}
-T {7.78k} 60 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 20 0 0 {name=R8 W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+T {8.31k} 60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 20 0 0 {name=R8 W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -10 0 1 {name=l22 lab=t3p}
 C {lab_pin.sym} 0 50 0 1 {name=l23 lab=t2p}
 C {lab_pin.sym} -20 20 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 20 0 0 {name=R8b W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 20 0 0 {name=R8b W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -10 0 1 {name=l8bt lab=t3p}
 C {lab_pin.sym} 320 50 0 1 {name=l8bb lab=t2p}
 C {lab_pin.sym} 300 20 0 0 {name=l8bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 20 0 0 {name=R8c W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 20 0 0 {name=R8c W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -10 0 1 {name=l8ct lab=t3p}
 C {lab_pin.sym} 440 50 0 1 {name=l8cb lab=t2p}
 C {lab_pin.sym} 420 20 0 0 {name=l8cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 20 0 0 {name=R8d W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 20 0 0 {name=R8d W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -10 0 1 {name=l8dt lab=t3p}
 C {lab_pin.sym} 560 50 0 1 {name=l8db lab=t2p}
 C {lab_pin.sym} 540 20 0 0 {name=l8ds lab=vss}
-T {5.34k} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R9 W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+T {5.80k} 60 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R9 W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l25 lab=t2p}
 C {lab_pin.sym} 0 150 0 1 {name=l26 lab=t1p}
 C {lab_pin.sym} -20 120 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 120 0 0 {name=R9b W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 120 0 0 {name=R9b W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 90 0 1 {name=l9bt lab=t2p}
 C {lab_pin.sym} 320 150 0 1 {name=l9bb lab=t1p}
 C {lab_pin.sym} 300 120 0 0 {name=l9bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 120 0 0 {name=R9c W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 120 0 0 {name=R9c W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 90 0 1 {name=l9ct lab=t2p}
 C {lab_pin.sym} 440 150 0 1 {name=l9cb lab=t1p}
 C {lab_pin.sym} 420 120 0 0 {name=l9cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 120 0 0 {name=R9d W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 120 0 0 {name=R9d W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 90 0 1 {name=l9dt lab=t2p}
 C {lab_pin.sym} 560 150 0 1 {name=l9db lab=t1p}
 C {lab_pin.sym} 540 120 0 0 {name=l9ds lab=vss}
-T {3.58k} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R10 W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+T {3.86k} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R10 W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l28 lab=t1p}
 C {lab_pin.sym} 0 250 0 1 {name=l29 lab=t0p}
 C {lab_pin.sym} -20 220 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R10b W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R10b W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 190 0 1 {name=l10bt lab=t1p}
 C {lab_pin.sym} 320 250 0 1 {name=l10bb lab=t0p}
 C {lab_pin.sym} 300 220 0 0 {name=l10bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 220 0 0 {name=R10c W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 220 0 0 {name=R10c W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 190 0 1 {name=l10ct lab=t1p}
 C {lab_pin.sym} 440 250 0 1 {name=l10cb lab=t0p}
 C {lab_pin.sym} 420 220 0 0 {name=l10cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 220 0 0 {name=R10d W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 220 0 0 {name=R10d W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 190 0 1 {name=l10dt lab=t1p}
 C {lab_pin.sym} 560 250 0 1 {name=l10db lab=t0p}
 C {lab_pin.sym} 540 220 0 0 {name=l10ds lab=vss}
-T {2.35k} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R11 W=1.41 L=35.41 model=res_high_po spiceprefix=X mult=1}
+T {2.57k} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R11 W=1.41 L=38.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 1 {name=l31 lab=t0p}
 C {lab_pin.sym} 0 350 0 1 {name=l32 lab=t0n}
 C {lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 320 0 0 {name=R11b W=1.41 L=35.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 320 0 0 {name=R11b W=1.41 L=38.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 290 0 1 {name=l11bt lab=t0p}
 C {lab_pin.sym} 320 350 0 1 {name=l11bb lab=t0n}
 C {lab_pin.sym} 300 320 0 0 {name=l11bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 320 0 0 {name=R11c W=1.41 L=35.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 320 0 0 {name=R11c W=1.41 L=38.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 290 0 1 {name=l11ct lab=t0p}
 C {lab_pin.sym} 440 350 0 1 {name=l11cb lab=t0n}
 C {lab_pin.sym} 420 320 0 0 {name=l11cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=R11d W=1.41 L=35.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=R11d W=1.41 L=38.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 290 0 1 {name=l11dt lab=t0p}
 C {lab_pin.sym} 560 350 0 1 {name=l11db lab=t0n}
 C {lab_pin.sym} 540 320 0 0 {name=l11ds lab=vss}
-T {pair 0, 8.43k, taps from the chain at typical and 1 GHz} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R12 W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+T {pair 0, 9.26k, taps from the chain at typical and 1 GHz} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R12 W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 390 0 1 {name=l34 lab=t0n}
 C {lab_pin.sym} 0 450 0 1 {name=l35 lab=t1n}
 C {lab_pin.sym} -20 420 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 420 0 0 {name=R12b W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 420 0 0 {name=R12b W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 390 0 1 {name=l12bt lab=t0n}
 C {lab_pin.sym} 320 450 0 1 {name=l12bb lab=t1n}
 C {lab_pin.sym} 300 420 0 0 {name=l12bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 420 0 0 {name=R12c W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 420 0 0 {name=R12c W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 390 0 1 {name=l12ct lab=t0n}
 C {lab_pin.sym} 440 450 0 1 {name=l12cb lab=t1n}
 C {lab_pin.sym} 420 420 0 0 {name=l12cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 420 0 0 {name=R12d W=1.41 L=9.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 420 0 0 {name=R12d W=1.41 L=9.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 390 0 1 {name=l12dt lab=t0n}
 C {lab_pin.sym} 560 450 0 1 {name=l12db lab=t1n}
 C {lab_pin.sym} 540 420 0 0 {name=l12ds lab=vss}
-T {2.35k} 60 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R13 W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+T {2.57k} 60 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R13 W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 490 0 1 {name=l37 lab=t1n}
 C {lab_pin.sym} 0 550 0 1 {name=l38 lab=t2n}
 C {lab_pin.sym} -20 520 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 520 0 0 {name=R13b W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 520 0 0 {name=R13b W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 490 0 1 {name=l13bt lab=t1n}
 C {lab_pin.sym} 320 550 0 1 {name=l13bb lab=t2n}
 C {lab_pin.sym} 300 520 0 0 {name=l13bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 520 0 0 {name=R13c W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 520 0 0 {name=R13c W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 490 0 1 {name=l13ct lab=t1n}
 C {lab_pin.sym} 440 550 0 1 {name=l13cb lab=t2n}
 C {lab_pin.sym} 420 520 0 0 {name=l13cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 520 0 0 {name=R13d W=1.41 L=14.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 520 0 0 {name=R13d W=1.41 L=15.43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 490 0 1 {name=l13dt lab=t1n}
 C {lab_pin.sym} 560 550 0 1 {name=l13db lab=t2n}
 C {lab_pin.sym} 540 520 0 0 {name=l13ds lab=vss}
-T {3.58k} 60 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=R14 W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+T {3.86k} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=R14 W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 590 0 1 {name=l40 lab=t2n}
 C {lab_pin.sym} 0 650 0 1 {name=l41 lab=t3n}
 C {lab_pin.sym} -20 620 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 620 0 0 {name=R14b W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 620 0 0 {name=R14b W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 590 0 1 {name=l14bt lab=t2n}
 C {lab_pin.sym} 320 650 0 1 {name=l14bb lab=t3n}
 C {lab_pin.sym} 300 620 0 0 {name=l14bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 620 0 0 {name=R14c W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 620 0 0 {name=R14c W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 590 0 1 {name=l14ct lab=t2n}
 C {lab_pin.sym} 440 650 0 1 {name=l14cb lab=t3n}
 C {lab_pin.sym} 420 620 0 0 {name=l14cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 620 0 0 {name=R14d W=1.41 L=21.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 620 0 0 {name=R14d W=1.41 L=23.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 590 0 1 {name=l14dt lab=t2n}
 C {lab_pin.sym} 560 650 0 1 {name=l14db lab=t3n}
 C {lab_pin.sym} 540 620 0 0 {name=l14ds lab=vss}
-T {5.34k} 60 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R15 W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+T {5.80k} 60 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R15 W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 690 0 1 {name=l43 lab=t3n}
 C {lab_pin.sym} 0 750 0 1 {name=l44 lab=t4n}
 C {lab_pin.sym} -20 720 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 720 0 0 {name=R15b W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 720 0 0 {name=R15b W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 690 0 1 {name=l15bt lab=t3n}
 C {lab_pin.sym} 320 750 0 1 {name=l15bb lab=t4n}
 C {lab_pin.sym} 300 720 0 0 {name=l15bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 720 0 0 {name=R15c W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 720 0 0 {name=R15c W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 690 0 1 {name=l15ct lab=t3n}
 C {lab_pin.sym} 440 750 0 1 {name=l15cb lab=t4n}
 C {lab_pin.sym} 420 720 0 0 {name=l15cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 720 0 0 {name=R15d W=1.41 L=32.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 720 0 0 {name=R15d W=1.41 L=34.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 690 0 1 {name=l15dt lab=t3n}
 C {lab_pin.sym} 560 750 0 1 {name=l15db lab=t4n}
 C {lab_pin.sym} 540 720 0 0 {name=l15ds lab=vss}
-T {7.78k} 60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=R16 W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+T {8.31k} 60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=R16 W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 790 0 1 {name=l46 lab=t4n}
 C {lab_pin.sym} 0 850 0 1 {name=l47 lab=t5n}
 C {lab_pin.sym} -20 820 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 820 0 0 {name=R16b W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 820 0 0 {name=R16b W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 790 0 1 {name=l16bt lab=t4n}
 C {lab_pin.sym} 320 850 0 1 {name=l16bb lab=t5n}
 C {lab_pin.sym} 300 820 0 0 {name=l16bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 820 0 0 {name=R16c W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 820 0 0 {name=R16c W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 790 0 1 {name=l16ct lab=t4n}
 C {lab_pin.sym} 440 850 0 1 {name=l16cb lab=t5n}
 C {lab_pin.sym} 420 820 0 0 {name=l16cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 820 0 0 {name=R16d W=1.41 L=46.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 820 0 0 {name=R16d W=1.41 L=48.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 790 0 1 {name=l16dt lab=t4n}
 C {lab_pin.sym} 560 850 0 1 {name=l16db lab=t5n}
 C {lab_pin.sym} 540 820 0 0 {name=l16ds lab=vss}
-T {11.04k} 60 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 920 0 0 {name=R17 W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+T {11.56k} 60 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 920 0 0 {name=R17 W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 890 0 1 {name=l49 lab=t5n}
 C {lab_pin.sym} 0 950 0 1 {name=l50 lab=t6n}
 C {lab_pin.sym} -20 920 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 920 0 0 {name=R17b W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 920 0 0 {name=R17b W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 890 0 1 {name=l17bt lab=t5n}
 C {lab_pin.sym} 320 950 0 1 {name=l17bb lab=t6n}
 C {lab_pin.sym} 300 920 0 0 {name=l17bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 920 0 0 {name=R17c W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 920 0 0 {name=R17c W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 890 0 1 {name=l17ct lab=t5n}
 C {lab_pin.sym} 440 950 0 1 {name=l17cb lab=t6n}
 C {lab_pin.sym} 420 920 0 0 {name=l17cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 920 0 0 {name=R17d W=1.41 L=65.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 920 0 0 {name=R17d W=1.41 L=68.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 890 0 1 {name=l17dt lab=t5n}
 C {lab_pin.sym} 560 950 0 1 {name=l17db lab=t6n}
 C {lab_pin.sym} 540 920 0 0 {name=l17ds lab=vss}
-T {15.27k} 60 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1020 0 0 {name=R18 W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+T {16.10k} 60 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1020 0 0 {name=R18 W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 990 0 1 {name=l52 lab=t6n}
 C {lab_pin.sym} 0 1050 0 1 {name=l53 lab=t7n}
 C {lab_pin.sym} -20 1020 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 1020 0 0 {name=R18b W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 1020 0 0 {name=R18b W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 990 0 1 {name=l18bt lab=t6n}
 C {lab_pin.sym} 320 1050 0 1 {name=l18bb lab=t7n}
 C {lab_pin.sym} 300 1020 0 0 {name=l18bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 1020 0 0 {name=R18c W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 1020 0 0 {name=R18c W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 990 0 1 {name=l18ct lab=t6n}
 C {lab_pin.sym} 440 1050 0 1 {name=l18cb lab=t7n}
 C {lab_pin.sym} 420 1020 0 0 {name=l18cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1020 0 0 {name=R18d W=1.41 L=88.39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1020 0 0 {name=R18d W=1.41 L=90.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 990 0 1 {name=l18dt lab=t6n}
 C {lab_pin.sym} 560 1050 0 1 {name=l18db lab=t7n}
 C {lab_pin.sym} 540 1020 0 0 {name=l18ds lab=vss}
-T {20.63k} 60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R19 W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+T {21.20k} 60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=R19 W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1090 0 1 {name=l55 lab=t7n}
 C {lab_pin.sym} 0 1150 0 1 {name=l56 lab=t8n}
 C {lab_pin.sym} -20 1120 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 1120 0 0 {name=R19b W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 1120 0 0 {name=R19b W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 1090 0 1 {name=l19bt lab=t7n}
 C {lab_pin.sym} 320 1150 0 1 {name=l19bb lab=t8n}
 C {lab_pin.sym} 300 1120 0 0 {name=l19bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 1120 0 0 {name=R19c W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 1120 0 0 {name=R19c W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 1090 0 1 {name=l19ct lab=t7n}
 C {lab_pin.sym} 440 1150 0 1 {name=l19cb lab=t8n}
 C {lab_pin.sym} 420 1120 0 0 {name=l19cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1120 0 0 {name=R19d W=1.41 L=117.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1120 0 0 {name=R19d W=1.41 L=118.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 1090 0 1 {name=l19dt lab=t7n}
 C {lab_pin.sym} 560 1150 0 1 {name=l19db lab=t8n}
 C {lab_pin.sym} 540 1120 0 0 {name=l19ds lab=vss}
-T {27.25k} 60 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1220 0 0 {name=R20 W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+T {27.56k} 60 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1220 0 0 {name=R20 W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1190 0 1 {name=l58 lab=t8n}
 C {lab_pin.sym} 0 1250 0 1 {name=l59 lab=t9n}
 C {lab_pin.sym} -20 1220 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 1220 0 0 {name=R20b W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 1220 0 0 {name=R20b W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 1190 0 1 {name=l20bt lab=t8n}
 C {lab_pin.sym} 320 1250 0 1 {name=l20bb lab=t9n}
 C {lab_pin.sym} 300 1220 0 0 {name=l20bs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 1220 0 0 {name=R20c W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 1220 0 0 {name=R20c W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 1190 0 1 {name=l20ct lab=t8n}
 C {lab_pin.sym} 440 1250 0 1 {name=l20cb lab=t9n}
 C {lab_pin.sym} 420 1220 0 0 {name=l20cs lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1220 0 0 {name=R20d W=1.41 L=144.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1220 0 0 {name=R20d W=1.41 L=147.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 1190 0 1 {name=l20dt lab=t8n}
 C {lab_pin.sym} 560 1250 0 1 {name=l20db lab=t9n}
 C {lab_pin.sym} 540 1220 0 0 {name=l20ds lab=vss}
-T {33.53k} 60 1210 0 0 0.2 0.2 {}
+T {34.36k} 60 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=M1 L=12 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l61 lab=lc}
 C {lab_pin.sym} 20 1390 0 1 {name=l62 lab=ls}
