@@ -14,3 +14,16 @@ Attempt 3 meets the row on the schematic, with little margin. Two trials beside 
 
 ## With the blocks drawn
 The same bench on the extracted detector, bias and preamplifier (the reduced netlists of the whole-circuit configuration, Cc at 28 um), `signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27,85`, gave 1.19 dB at 27 C and 1.20 dB at 85 C. The shares were 0.73 dB for the detector and replica, 0.33 dB for the preamplifier, 0.22 dB for the ladder and 0.29 dB for the comparator. Their root sum of squares is 0.88 dB, so the shares of these 30 samples are correlated. The drawn devices are split into finger groups, and each group draws its own mismatch, so the samples are not those of the schematic, and 30 samples estimate a sigma to about 13 %. The row is open after three attempts, with 0.99 dB on the schematic and 1.19 dB extracted. The detector's share is set by the rectifier's area, which the input-capacitance row bounds.
+
+## Attempts 4 to 6, from the measured split
+A split of the extracted core showed that half of the detector's offset comes after the rectifier, so the statement above that the rectifier sets the detector's share is wrong. The detector's own split before and after this round is in `runs/design/detector_offsets_baseline.txt` and `runs/design/detector_offsets_typical.txt` (`signoff sim benches/records.toml detector_offsets --corner typical --samples 30`, then `scripts/offset_split.py`, schematic). Every figure below is from the schematic with the offsets bench that finds each sample's threshold inside a bracket of its own conversion runs, `signoff sim signoff/quosam.toml offsets --corner typical --samples 30 --at temp=27,85 -j 2`. Adding instances shifts the random draw of every later device, so each attempt's 30 samples are another draw of the same seeds.
+
+| Attempt | Design | Sigma, 27 and 85 C | Detector and replica | Preamplifier | Ladder | Comparator |
+|---|---|---|---|---|---|---|
+| 4 | comparator 1 in its own cell, four 128 um2 inputs in weak inversion; comparators 2 to 7 at a third of the current | 0.971, 0.973 dB | 0.79 dB | 0.30 dB | 0.23 dB | 0.18 dB |
+| 5 | detector: C2 at 45 um, second stage at 2.5 times the current and area on the detector side, followers at 600 um2, the replica's first stage a scaled copy at twice the width and current, old comparators | 0.637, 0.655 dB | 0.53 dB | 0.31 dB | 0.22 dB | 0.28 dB |
+| 6 | attempts 4 and 5 together, with the vb filter and the ladder as built | 0.664, 0.672 dB | 0.55 dB | 0.24 dB | 0.22 dB | 0.18 dB |
+
+Attempt 4 was run by the comparator's design at 27 and 85 C one at a time (`--at temp=27`, then `--at temp=85`). Attempt 5 with the second stage at twice the current on both sides gave 0.615 and 0.625 dB, but the detector, replica and bias then drew 40 uA against the 38 uA that the supply budget gives them, so the replica side went back to the old sizes.
+
+The detector's offset at det_out fell from 1.62 to 1.08 mV over 30 samples, and its signal at code 1 rose from 9.1 to 9.8 mV, so the chain offset over the chain output at code 1 went from 0.18 to 0.11, under the 0.12 that the plan asks for. The row is met on the schematic with 0.67 dB at 85 C, inside the 0.8 dB target. The rectifier pair now makes 60 % of the detector's variance, and the rest of the first stage 32 %.

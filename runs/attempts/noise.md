@@ -21,3 +21,17 @@ Lowering the noise further needs more current in the detector and the comparator
 
 ## After three attempts
 Attempt 3 is the last change that the other rows allow. Its larger comparator inputs cut their own noise and, as a load, the chain's bandwidth, but they cost 0.2 us of the settle row's 1 us. Meeting 0.4 mV needs the chain's noise at its output halved, which in white noise means about four times the detector's and followers' current (some 30 uA more against the 17 uA left under the supply row) or a code-1 signal twice as large, which the preamplifier's input window at slow_cold does not allow. The row stays open with 0.57 mV at typical as its best figure.
+
+## Attempts 4 to 6, from the measured split
+The noise bench now prints each group's input-referred share. The comparator's input devices made 42 % of the noise power and the replica side 60 to 80 % of the detector side's, so this round moved current into comparator 1 and filtered the replica. Every figure below is from the schematic, `signoff sim signoff/quosam.toml noise --corner CORNER`, in uV rms at the input, 1 kHz to 5 MHz.
+
+| Attempt | Design | typical | fast_hot | Split at fast_hot |
+|---|---|---|---|---|
+| baseline | the circuit before this round | 611 | 811 | comparator 1 inputs 503, detector side 479, replica side 327, preamplifier 239, bias 109 |
+| 4 | comparator 1 in its own cell at about 12 uA with weak-inversion inputs, comparators 2 to 7 at a third of the current; C2 at 45 um; second stage at twice the current; replica filter at 1M and 6 pF, partly returned to vdd and bypassed while the bias starts; vb filter at 10 pF; preamplifier at 1.25 times its current | 407 | 538 | detector side 438, preamplifier 221, bias 168, comparator 1 inputs 112, replica side 93 |
+| 5 | second stage at 2.5 times on the detector side only, followers at 600 um2; preamplifier back at its own current and its output filter at 1.8 pF, which narrows the chain's noise band to what the settle row allows at slow_cold | - | 418 | detector side 313, preamplifier 173, bias 157, comparator 1 inputs 112, replica side 95 |
+| 6 | vb filtered through 2M to 8 kHz, under the replica filter's corner, so the replica cancels what is left of vb's noise, and bypassed while the bias starts; comparators 2 to 7 in strong inversion; ladder refitted | 298 | 383 | detector side 307 (second stage 158, Rs 138, Rg 119, follower 113, M1 107, RL1 103), preamplifier 170, comparator 1 inputs 112, replica side 96, bias 42 |
+
+At slow_cold attempt 6 gives 237 uV. Attempt 4's figures come from a trial merge of the detector and comparator designs of that moment. In attempt 4 the slow replica stopped cancelling the noise of vb, which the detector's rectifier takes at its gate, and the bias group rose from 109 to 168 uV. In attempt 5 the preamplifier at 1.25 times its current gave only 169 against 185 uV for 4.7 uA, because its smaller loads also widened the chain's noise band, so the current went back.
+
+The row is met on the schematic at every corner after attempt 6, with 0.383 mV at fast_hot against 0.4. The plan's 0.35 mV target for extraction margin is not reached. The split bounds it: at fast_hot the detector side gives 307 uV, the preamplifier 170 uV and comparator 1 112 uV. Halving the preamplifier's power needs twice its current (about 19 uA more), and halving the second stage's another 8 uA, which together would bring fast_hot near 0.35 mV at about 122 uA in all, beyond the supply row.
