@@ -69,9 +69,9 @@ The chain reaches 95 % in 0.36 us at slow_cold (DR-11, DR-14), and the settle be
 
 ## Bias
 
-The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives vb behind a 10 pF MIM. The filter was 2 pF while the replica cancelled the noise of vb. Behind the slow replica filter that noise reaches the output in full, mostly from the PMOS mirror, so the pole was moved to about 130 kHz (`failures/replica-filter-bias-noise.md`). Running that branch at half the current to save 2 uA raised the noise by 3 dB and was undone. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
+The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives the node vbd. vb follows vbd through Rf (2M of res_high_po) against a 10 pF MIM, a pole near 8 kHz. The filter was 2 pF on vbd while the replica cancelled the noise of vb. Behind the slow replica filter that noise reaches the output in full, mostly from the PMOS mirror and Rs copy, because the rectifier takes vb at its gate (`failures/replica-filter-bias-noise.md`). A 10 pF MIM on vbd (pole near 130 kHz) brought the bias group at fast_hot from 168 to 157 uV input-referred, and Rf, which puts the pole under the replica filter's 27 kHz so that the replica cancels what is left, to 42 uV (`signoff sim signoff/quosam.toml noise --corner fast_hot`, schematic). An NMOS switch gated by start shorts Rf while the bias starts, so vb is not 20 us late. Running the branch at half the current to save 2 uA raised the noise by 3 dB and was undone. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
 
-The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold in the first version (design runs of the front, not kept). With the 10 pF filter vb takes about 6 us to reach 0.70 V at typical. The whole bench holds its supply-ramp segment for 7 us.
+The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold in the first version (design runs of the front, not kept). With the 10 pF filter vb takes about 6 us to reach 0.70 V at typical. The start-up benches hold the circuit for 22 us after a ramp, past the start signal's fall.
 
 Both start-ups let go below their nodes' final values, and the rest is charged by the bias currents. The bias therefore exports a start signal that stays high until both start-ups have released and then for a fixed delay, while a 30 nA copy of the tail-branch current charges 0.5 pF on the node run. An inverter of long devices turns run into start, so its slow edge draws little. In operation start is low and draws nothing.
 
@@ -81,13 +81,13 @@ Two records benches check the slow replica filter at typical with no input, the 
 
 | Case | Figure | Result |
 |---|---|---|
-| +50 mV supply step, 1 ns edge | det_out - rep_out, highest and lowest | +6.0 mV, -19.4 mV |
-| | chain output, highest, against tap pair 0 | 12.5 mV against 20.1 mV |
+| +50 mV supply step, 1 ns edge | det_out - rep_out, highest and lowest | +6.7 mV, -19.4 mV |
+| | chain output, highest and lowest, against tap pair 0 | 4.3 mV and -37.0 mV against 22.0 mV |
 | 1 us supply ramp from zero | start falls (bypass opens) | 12.1 us |
-| | rep_out at that moment, from its final value | -1.3 mV |
-| | chain output after it, highest, against tap pair 0 | 2.3 mV against 19.8 mV |
+| | rep_out at that moment, from its final value | -0.9 mV |
+| | chain output after it, highest, against tap pair 0 | 0.8 mV against 21.7 mV |
 
-The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`).
+The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`). The low excursion matters with a signal present. On a range H code-3 level the same step reads lower codes for 5 to 13 reads of 100 ns (`step_departures` of the startup bench: 13 at slow_cold with the comparators of this round, schematic), because det_out takes its 0.415 of the step over about a microsecond while rep_out takes it at once through the capacitor to vdd. No row holds it. The step departures are recorded at every corner by the sign-off run.
 
 ## Preamplifier
 
