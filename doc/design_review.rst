@@ -8,10 +8,12 @@ a second reading of the plan. Where the cover is not built or not met yet, the r
 the item stands in ``signoff/pending``.
 
 Figures are at the typical corner unless the row names another. The detector, bias and
-preamplifier are drawn, and the sign-off run simulates their extracted netlists with the
-ladder and comparators as schematics. A figure marked schematic comes from a run before the
-blocks were drawn. A figure from the model says so. A row's figure that names
-no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
+preamplifier were resized for the code-1 sigma and noise rows after their layouts were drawn,
+so the sign-off run simulates every analog block as a schematic with estimated wire loads
+until the layouts are drawn again. The rows DR-1 to DR-16 and C-1 to C-4 quote figures of the
+earlier extracted core where they say so. A figure from the model says so. A row's figure that
+names no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
+DR-17 to DR-28 come from a review of the built circuit.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +182,80 @@ no run comes from the sign-off run whose table is kept in ``runs/signoff/table.m
      - At typical the whole circuit is driven at the geometric middle of each nominal window.
        Windows found by the bench are used only at the other corners.
      - Row codes_typical.
+   * - DR-17
+     - Comparator 1's input devices made 42 % of the noise, at about 0.3 V of overdrive.
+     - high
+     - Comparator 1 is its own cell, four 128 um2 inputs in weak inversion at about 12 uA.
+       Comparators 2 to 7 run at about a third of the current with 24 um2 inputs. The gain
+       ratio against a common-mode difference between the pairs moves the code-1 thresholds
+       by 0.11 dB or less (``doc/quosam_cmp.md``).
+     - Row noise at every corner, whose bench prints comparator 1's inputs: 112 uV at fast_hot,
+       input-referred. Rows thresholds_decisions and function for comparators 2 to 7.
+   * - DR-18
+     - Half of the detector's offset came after the rectifier.
+     - high
+     - Second stage at 2.5 times the current and area on the detector side, followers at
+       600 um2, the replica's first stage a scaled copy at twice the current. The rectifier
+       pair now makes 60 % of the detector's variance, 1.08 mV in all
+       (``runs/design/detector_offsets_typical.txt``).
+     - Row code1_h_sigma, with each block's share.
+   * - DR-19
+     - The rectifier gave 79 % of its law, with RF left on its source.
+     - medium
+     - C2 from 22 to 45 um. The slope at 40 mV rose from 0.92 to 1.04 mV/mV at typical.
+     - Slope printed by the noise bench; code-1 rows.
+   * - DR-20
+     - The replica's noise counted in full, and a slow replica would follow the supply late.
+     - high
+     - Replica filter 1M against 6.4 pF, 0.41 of it returned to vdd, shorted by the bias's
+       start signal until both start-ups have let go. vb is filtered under the replica's
+       corner for the same reason.
+     - Own rows supply_step and startup_hold at every corner; the step on a code-3 level is
+       recorded by the startup bench.
+   * - DR-21
+     - Settle had no margin at slow_cold.
+     - medium
+     - Smaller comparators 2 to 7, whose saving went into a 1.8 pF output filter on the
+       preamplifier for the noise row.
+     - Row settle at every corner, target 0.85 us.
+   * - DR-22
+     - The whole bench could outrun its time limit.
+     - high
+     - Split into whole, prbs7, startup and startup_signal, each within a third of its limit.
+     - CPU table in the README; clean-clone run.
+   * - DR-23
+     - The locked sigma was set by one sample.
+     - high
+     - DR-18's changes bring the chain offset over the chain output at code 1 to 0.11.
+     - Row code1_h_sigma at 27 and 85 C.
+   * - DR-24
+     - Every threshold sat 0.29 dB high at typical.
+     - low
+     - Ladder refitted to the chain at typical by ``scripts/ladder_fit.py``.
+     - Rows thresholds_h_error and thresholds_l_error.
+   * - DR-25
+     - The comparator's noise was integrated short of 5 MHz.
+     - low
+     - Both noise decks sweep to 6 MHz and the bench integrates to 5 MHz, with a test on a
+       density of known integral.
+     - Row noise; ``tests/test_noise_split.py``.
+   * - DR-26
+     - A higher first-stage gain clips d1 at slow_cold.
+     - high
+     - The gain stays (RL1 at 200k); the conversion gain came from C2. d1 falls 443 mV at
+       400 mV at slow_cold, and the chain slope at 318 mV is 0.97 there.
+     - Rows function and code7_l at every corner; ``runs/design/staircase_slow_cold.txt``.
+   * - DR-27
+     - The noise target needs current that must be found first.
+     - high
+     - Comparators 2 to 7 gave about 13 uA, which went to comparator 1 (13.8 uA) and the
+       detector's second stage. The preamplifier kept its current, because at 1.25 times it
+       gained little once its output filter set the noise band.
+     - Rows noise and idd. The noise row is met, and the 0.35 mV target is not
+       (``runs/attempts/noise.md``).
+   * - DR-28
+     - The offsets bench extrapolated the thresholds that matter most.
+     - medium
+     - Each sample's threshold is found inside a bracket of its own runs, with new brackets
+       around the estimate, failing after four.
+     - Row code1_h_sigma; ``tests/test_offsets.py``.
