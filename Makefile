@@ -104,6 +104,13 @@ design: all
 	  signoff sim benches/records.toml staircase --corner $$corner > /dev/null; \
 	  grep -E 'mV in|=' build/signoff/quosam_records.sim.staircase/spec/staircase/$$corner/command.log >> runs/design/staircase_$$corner.txt; \
 	done
+	rm -f runs/design/cmp_common_mode.txt
+	for corner in typical slow_cold fast_hot; do \
+	  echo "# signoff sim benches/records.toml cmp_common_mode --corner $$corner" >> runs/design/cmp_common_mode.txt; \
+	  signoff sim benches/records.toml cmp_common_mode --corner $$corner | grep '^cmp_common_mode' | sed 's/, /\n    /g' >> runs/design/cmp_common_mode.txt; \
+	done
+	echo "# signoff sim benches/records.toml cmp_common_mode --corner typical --samples 30" >> runs/design/cmp_common_mode.txt
+	signoff sim benches/records.toml cmp_common_mode --corner typical --samples 30 | grep '^cmp_common_mode' | sed 's/, /\n    /g' >> runs/design/cmp_common_mode.txt
 	echo "# signoff sim benches/records.toml node_step --corner slow_cold" > runs/design/node_step_slow_cold.txt
 	signoff sim benches/records.toml node_step --corner slow_cold | grep '^node_step' | sed 's/, /\n    /g' >> runs/design/node_step_slow_cold.txt
 

@@ -101,7 +101,7 @@ The spec check took 994 s on eight cores for about 91 minutes of runs, and the f
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: quosam_det, quosam_bias, quosam_preamp, quosam_ladder, quosam_cmp, with symbols |
+| xschem/ | leaf cells: quosam_det, quosam_bias, quosam_preamp, quosam_ladder, quosam_cmp (comparators 2 to 7), quosam_cmp_code1 (comparator 1), with symbols |
 | spice/ | levels above: quosam_front (analog chain), quosam (chain and logic), the d_cosim wrapper of the logic |
 | rtl/ | the logic in SystemVerilog, and the real-number model that runs it |
 | tb/ | the logic's self-checking bench, its Icarus reset test and the model's sweep bench |

@@ -91,7 +91,7 @@ The step comes from `signoff sim benches/records.toml replica_step --corner typi
 
 ## Preamplifier
 
-The preamplifier is an NMOS pair with its bodies on their sources, two tails of eight ntail units each and Rdeg between the sources, loaded by 75k to vdd. Its gain is 2 RL / (Rdeg + 2/gm), near 2.2, and its steering limit 2 It RL about 1.4 V at typical. The gain is the most the input window allows at slow_cold: the detector output idles at 0.68 V there and rises with the signal, so the input device that takes the current has its gate rising while its drain falls (`failures/preamp-window.md`). A mismatch between the tails appears at the input as dI Rdeg/2, so the tails are W/L 96/12 over 760 um2 resistors.
+The preamplifier is an NMOS pair with its bodies on their sources, two tails of eight ntail units each and Rdeg between the sources, loaded by 75k to vdd and filtered by 10k and 1.8 pF on each output. Its gain is 2 RL / (Rdeg + 2/gm), near 2.2, and its steering limit 2 It RL about 1.4 V at typical. The gain is the most the input window allows at slow_cold: the detector output idles at 0.66 V there, with the preamplifier's sources at 0.19 V (`runs/design/levels_slow_cold.txt`), and rises with the signal, so the input device that takes the current has its gate rising while its drain falls (`failures/preamp-window.md`). A mismatch between the tails appears at the input as dI Rdeg/2, so the tails are W/L 96/12 over 760 um2 resistors.
 
 ## Mismatch
 
