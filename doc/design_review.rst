@@ -190,7 +190,7 @@ DR-17 to DR-28 come from a review of the built circuit.
        ratio against a common-mode difference between the pairs moves the code-1 thresholds
        by 0.11 dB or less (``doc/quosam_cmp.md``).
      - Row noise at every corner, whose bench prints comparator 1's inputs: 112 uV at fast_hot,
-       input-referred. Rows thresholds_decisions and function for comparators 2 to 7.
+       input-referred, and 0.38 mV in all. Rows thresholds_decisions and function for comparators 2 to 7.
    * - DR-18
      - Half of the detector's offset came after the rectifier.
      - high
@@ -226,8 +226,9 @@ DR-17 to DR-28 come from a review of the built circuit.
    * - DR-23
      - The locked sigma was set by one sample.
      - high
-     - DR-18's changes bring the chain offset over the chain output at code 1 to 0.11.
-     - Row code1_h_sigma at 27 and 85 C.
+     - DR-18's changes bring the detector's offset over its output at code 1 from 0.18 to
+       0.11.
+     - Row code1_h_sigma at 27 and 85 C: 0.61 and 0.62 dB on the schematic.
    * - DR-24
      - Every threshold sat 0.29 dB high at typical.
      - low

@@ -26,11 +26,13 @@ The tap is AC-coupled into two cascaded CMOS inverters biased at the edge of tur
 | Input | sine from 200 MHz to 1.25 GHz, or 1.25 Gb/s PRBS7, up to 400 mV peak |
 | Corners held | typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low) |
 
-The code needs up to about 5 us after the supply ramp for the bias to charge the tail gates and the coupling capacitors.
+The code needs up to about 20 us after the supply ramp (19 us at slow_cold, 12 us at typical, schematic): the bias charges the tail gates and the coupling capacitors, and its start signal keeps the filters of vb and of the replica bypassed until both have settled.
 
 ## Results
 
-Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. Every figure is from the clean-clone sign-off run at commit 0819c19 (`runs/signoff/table.md`) unless it names another run.
+The detector, bias and preamplifier have since been resized on the schematic for the code-1 sigma and noise rows, and their layouts wait to be drawn again. The README's results give this round's figures, from the schematic. The table below is of the earlier extracted core and is brought to the redrawn core with the layouts.
+
+Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. Every figure is from the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9) unless it names another run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|

@@ -87,7 +87,7 @@ Two records benches check the slow replica filter at typical with no input, the 
 | | rep_out at that moment, from its final value | -0.9 mV |
 | | chain output after it, highest, against tap pair 0 | 0.8 mV against 21.7 mV |
 
-The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`). The low excursion matters with a signal present. On a range H code-3 level the same step reads lower codes for 5 to 13 reads of 100 ns (`step_departures` of the startup bench, 13 at slow_cold on the schematic), because det_out takes its 0.415 of the step over about a microsecond while rep_out takes it at once through the capacitor to vdd. No row holds it. The step departures are recorded at every corner by the sign-off run.
+The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`). The low excursion matters with a signal present. On a range H code-3 level the same step reads lower codes for 13 or 14 reads of 100 ns and has not recovered when the record ends (`step_departures` of the startup bench in the clean-clone sign-off run at d757032, schematic), because det_out takes its 0.415 of the step over about a microsecond while rep_out takes it at once through the capacitor to vdd. No row holds it. The step departures are recorded at every corner by the sign-off run.
 
 ## Preamplifier
 

@@ -33,7 +33,7 @@ The model then runs in Icarus (`tb/quosam_model_sweep.sv`). It finds each code-1
 
 ## Results
 
-From the clean-clone sign-off run at commit 0819c19 (`runs/signoff/table.md`), with the drawn blocks extracted (reduced netlists) and the ladder and comparators as schematics:
+From the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9), with the drawn blocks extracted (reduced netlists) and the ladder and comparators as schematics:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|

@@ -26,4 +26,6 @@ A split of the extracted core showed that half of the detector's offset comes af
 
 Attempt 4 was run by the comparator's design at 27 and 85 C one at a time (`--at temp=27`, then `--at temp=85`). Attempt 5 with the second stage at twice the current on both sides gave 0.615 and 0.625 dB, but the detector, replica and bias then drew 40 uA against the 38 uA that the supply budget gives them, so the replica side went back to the old sizes.
 
-The detector's offset at det_out fell from 1.62 to 1.08 mV over 30 samples, and its signal at code 1 rose from 9.1 to 9.8 mV, so the chain offset over the chain output at code 1 went from 0.18 to 0.11, under the 0.12 that the plan asks for. The row is met on the schematic with 0.67 dB at 85 C, inside the 0.8 dB target. The rectifier pair now makes 60 % of the detector's variance, and the rest of the first stage 32 %.
+The clean-clone sign-off run at d757032, attempt 6's design with the ladder refitted and comparators 2 to 7 in strong inversion, gave 0.61 dB at 27 C and 0.62 dB at 85 C (`runs/signoff/table.md`, schematic).
+
+The detector's offset at det_out fell from 1.62 to 1.08 mV over 30 samples, and its signal at code 1 rose from 9.1 to 9.8 mV, so the chain offset over the chain output at code 1 went from 0.18 to 0.11, under the 0.12 that the plan asks for. The row is met on the schematic with 0.62 dB at 85 C, inside the 0.8 dB target. The rectifier pair now makes 60 % of the detector's variance, and the rest of the first stage 32 %.
