@@ -50,6 +50,23 @@ echo "ladder_ua = $&ladder_ua"
 echo "comparator1_ua = $&comparator1_ua"
 echo "comparators_ua = $&comparators_ua"
 echo "total_ua = $&total_ua"
+
+* DETECTOR AND REPLICA STAGES
+* Taken from an operating point, which the detector reaches alone; the latches' state does not
+* reach it.
+op
+let first_ua = abs(@r.xdet.xr3.rbody[i]) * 1e6
+let first_replica_ua = (abs(@r.xdet.xr3r.rbody[i]) + abs(@r.xdet.xr3r2.rbody[i])) * 1e6
+let second_ua = abs(@r.xdet.xr4.rbody[i]) * 1e6
+let second_replica_ua = abs(@r.xdet.xr4r.rbody[i]) * 1e6
+let follower_ua = abs(@m.xdet.xm6.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let follower_replica_ua = abs(@m.xdet.xm6r.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+echo "first_ua = $&first_ua"
+echo "first_replica_ua = $&first_replica_ua"
+echo "second_ua = $&second_ua"
+echo "second_replica_ua = $&second_replica_ua"
+echo "follower_ua = $&follower_ua"
+echo "follower_replica_ua = $&follower_replica_ua"
 .endc
 
 .end

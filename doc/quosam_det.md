@@ -19,7 +19,7 @@ The replica is the same circuit with Cc tied to vss, drawn beside the detector s
 | M7, R6 | nfet_01v8 36/12, 27k | the same | three ntail units |
 | R-Cd | 60k, 0.29 pF | 1M, 3.5 pF to vss, 2.9 pF to vdd, bypass 1/0.5 | |
 
-The currents at typical are 2.08 uA in the detector's first inverter, 10.08 uA in its second and 3.55 uA in its follower, and 4.17, 4.03 and 3.55 uA in the replica's. Detector and replica draw 27.45 uA and the bias 10.57 uA, 38.0 uA together (`signoff sim benches/records.toml detector_currents --corner typical`, schematic). The whole circuit then draws 96.0 uA with no input and 96.9 uA at 400 mV, clocked at 10 MHz, against the specification's 100 uA (`signoff sim signoff/quosam.toml supply --corner typical`, schematic). At 400 mV the detector's second stage is starved, so the excess current at full scale is smaller than before.
+The currents at typical are 2.08 uA in the detector's first inverter, 10.08 uA in its second and 3.55 uA in its follower, and 4.17, 4.03 and 3.55 uA in the replica's. Detector and replica draw 27.45 uA and the bias 10.57 uA, 38.0 uA together (`signoff sim benches/records.toml block_currents --corner typical`, `runs/design/block_currents_typical.txt`, schematic). With the comparators of this round the whole circuit draws 93.1 uA with no input and 94.1 uA at 400 mV, clocked at 10 MHz, against the specification's 100 uA (clean-clone sign-off run at d757032, schematic). At 400 mV the detector's second stage is starved, so the excess current at full scale is smaller than before.
 
 We coupled the inverters in voltage, the second of the two ways that the review allows (the first inverter's idle drop tracks the second inverter's gate-source voltage through the bias). The mirror coupling was tried first and failed on mismatch (see `failures/mirror-coupling.md`). The level branch of the bias holds copies of M2, RL1, M3, M5 and Rs2 in one string from vdd to vss, so its current is (vdd - V_M2 - Vgs_M3 - Vgs_M5) / (RL1 + Rs2). A copy of that current feeds the rectifier's bias diode. The rectifier then idles at the branch current, and d1 sits where M5 carries the same current. That current rises with supply and temperature, like the first cut's idle current, and it is what cancels most of the rise of the rectified fraction at cold (DR-13).
 
