@@ -2,11 +2,8 @@ import sys
 
 from quosam import MeasurementError
 from quosam.bench import Corner, emit
-from quosam.chain import chain_staircase, tap_levels
-from quosam.whole import START, run_whole, window_middle, wrong_reads
+from quosam.whole import START, code_window, run_whole, show, wrong_reads
 
-FREQUENCY = 200e6
-SEARCH = [45.0 * 10 ** (step / 20) for step in range(10)]
 CODE = 3
 SUPPLY_STEP = 0.05
 # The bias holds the filters of vb and of the replica bypassed until its start signal falls,
@@ -14,11 +11,6 @@ SUPPLY_STEP = 0.05
 HOLD = 22.0e-6
 AFTER = 2.0e-6
 SETTLE = 2.0e-6
-
-
-def show(samples):
-    print("codes: " + " ".join(str(sample[1]) for sample in samples))
-    print("los:   " + " ".join(str(sample[2]) for sample in samples))
 
 
 def main():
@@ -36,10 +28,7 @@ def main():
     emit("step_errors", wrong_reads(samples, step_at, end + AFTER, 0, los=1))
 
     # SUPPLY STEP ON A CODE-3 LEVEL OF RANGE H
-    outputs = chain_staircase(corner, "window", SEARCH, frequency=FREQUENCY)
-    taps = tap_levels(corner, "window_taps")
-    level, edges = window_middle(SEARCH, outputs, taps, CODE)
-    print(f"code {CODE} window at {FREQUENCY / 1e6:.0f} MHz: {edges[0]:.2f} to {edges[1]:.2f} mV")
+    level = code_window(corner, CODE)
     emit("level_mv", level)
     step_at = START + SETTLE + 25e-9
     plan = [(level, "H", CODE, SETTLE), (level, "H", CODE, AFTER)]

@@ -3,10 +3,12 @@ import math
 from .checks import MeasurementError, finite, positive
 from .spice import read_figures
 from .stimulus import envelope, range_steps, sample_measures
+from .chain import chain_staircase, tap_levels
 from .thresholds import crossing
 
 START = 0.525e-6
 LOS_SAMPLES = 8
+WINDOW_SEARCH = [45.0 * 10 ** (step / 20) for step in range(10)]
 OUTPUTS = [("c0", "v(code0)"), ("c1", "v(code1)"), ("c2", "v(code2)"), ("l", "v(los)"),
            ("v", "v(vdd)")]
 
@@ -128,3 +130,17 @@ def window_middle(amplitudes, outputs, taps, code, pairs=range(0, 7)):
     edges = [crossing(amplitudes, logs, math.log(positive(taps[pair], f"pair {pair}")))
              for pair in (pairs[code - 1], pairs[code])]
     return math.sqrt(edges[0] * edges[1]), edges
+
+
+def code_window(corner, code, frequency=200e6):
+    """Middle of a range H code's window at this corner, from a chain staircase and the taps."""
+    outputs = chain_staircase(corner, "window", WINDOW_SEARCH, frequency=frequency)
+    taps = tap_levels(corner, "window_taps")
+    level, edges = window_middle(WINDOW_SEARCH, outputs, taps, code)
+    print(f"code {code} window at {frequency / 1e6:.0f} MHz: {edges[0]:.2f} to {edges[1]:.2f} mV")
+    return level
+
+
+def show(samples):
+    print("codes: " + " ".join(str(sample[1]) for sample in samples))
+    print("los:   " + " ".join(str(sample[2]) for sample in samples))

@@ -36,15 +36,17 @@ def lengths_of(text):
     return {"top": found[1], "centre": found[11], "segments": [found[11 - k] for k in range(1, 10)]}
 
 
-def write_lengths(text, lengths):
-    new = {1: lengths["top"], 11: lengths["centre"]}
+def by_index(lengths):
+    """Length of each resistor R1 to R20 from the top, centre and segments."""
+    indexed = {1: lengths["top"], 11: lengths["centre"]}
     for k, length in enumerate(lengths["segments"], start=1):
-        new[11 - k] = length
-        new[11 + k] = length
-    old = lengths_of(text)
-    old = {1: old["top"], 11: old["centre"],
-           **{11 - k: length for k, length in enumerate(old["segments"], start=1)},
-           **{11 + k: length for k, length in enumerate(old["segments"], start=1)}}
+        indexed[11 - k] = length
+        indexed[11 + k] = length
+    return indexed
+
+
+def write_lengths(text, old, new):
+    old, new = by_index(old), by_index(new)
 
     # Each resistor's label sits 10 units above it and gives its value in kilohms.
     for match in PLACED.finditer(text):
@@ -64,8 +66,9 @@ def main():
     amplitudes, outputs, taps = read_thresholds_log(log.read_text())
     wanted = targets(amplitudes, outputs)
     text = schematic.read_text()
-    new = refit(lengths_of(text), taps, wanted)
-    schematic.write_text(write_lengths(text, new))
+    old = lengths_of(text)
+    new = refit(old, taps, wanted)
+    schematic.write_text(write_lengths(text, old, new))
     for pair, (old, level) in enumerate(zip(taps, wanted)):
         print(f"pair {pair}: tap {old:.3f} mV, wanted {level:.3f} mV")
     print(f"top {new['top']:.2f} um, centre {new['centre']:.2f} um, segments "
