@@ -24,6 +24,8 @@ A split of the extracted core showed that half of the detector's offset comes af
 | 5 | detector: C2 at 45 um, second stage at 2.5 times the current and area on the detector side, followers at 600 um2, the replica's first stage a scaled copy at twice the width and current, old comparators | 0.637, 0.655 dB | 0.53 dB | 0.31 dB | 0.22 dB | 0.28 dB |
 | 6 | attempts 4 and 5 together, with the vb filter and the ladder as built | 0.664, 0.672 dB | 0.55 dB | 0.24 dB | 0.22 dB | 0.18 dB |
 
+Attempt 4 acted on the shares of attempt 3, where the comparator gave 0.30 dB against its 0.2 dB budget. Attempts 5 and 6 acted on the detector's own split before this round (`runs/design/detector_offsets_baseline.txt`): of its 1.62 mV at det_out the rectifier pair made 42 % of the variance, the rest of the first stage 15 %, the second stage 21 % and the follower and R-Cd 16 %.
+
 Attempt 4 was run by the comparator's design at 27 and 85 C one at a time (`--at temp=27`, then `--at temp=85`). Attempt 5 with the second stage at twice the current on both sides gave 0.615 and 0.625 dB, but the detector, replica and bias then drew 40 uA against the 38 uA that the supply budget gives them, so the replica side went back to the old sizes.
 
 The clean-clone sign-off run at d757032, attempt 6's design with the ladder refitted and comparators 2 to 7 in strong inversion, gave 0.61 dB at 27 C and 0.62 dB at 85 C (`runs/signoff/table.md`, schematic).

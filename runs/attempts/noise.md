@@ -32,6 +32,8 @@ The noise bench now prints each group's input-referred share. The comparator's i
 | 5 | second stage at 2.5 times on the detector side only, followers at 600 um2; preamplifier back at its own current and its output filter at 1.8 pF, which narrows the chain's noise band to what the settle row allows at slow_cold | - | 418 | detector side 313, preamplifier 173, bias 157, comparator 1 inputs 112, replica side 95 |
 | 6 | vb filtered through 2M to 8 kHz, under the replica filter's corner, so the replica cancels what is left of vb's noise, and bypassed while the bias starts; comparators 2 to 7 in strong inversion; ladder refitted | 298 | 383 | detector side 307 (second stage 158, Rs 138, Rg 119, follower 113, M1 107, RL1 103), preamplifier 170, comparator 1 inputs 112, replica side 96, bias 42 |
 
+Each attempt acted on the split of the row above it. Attempt 4 acted on the baseline's: comparator 1's inputs at 503 uV (38 % of the power) and the replica side at 327 uV. Attempt 5 acted on attempt 4's: the detector side at 438 uV and the preamplifier at 221 uV, with the bias risen to 168 uV. Attempt 6 acted on attempt 5's: the bias at 157 uV, of which the vb branch's PMOS mirror, Rs copy and diode made most (per-device .noise of the chain deck at fast_hot: mirror devices 26 and 26 uV, Rs copy 55 uV and diode 30 uV at the output once the mirror was degenerated, against 84 and 82 uV from the mirror before).
+
 At slow_cold attempt 6 gives 237 uV. Attempt 6's figures are those of the clean-clone sign-off run at d757032 (`runs/signoff/table.md`). Attempt 4's figures come from a trial merge of the detector and comparator designs of that moment. In attempt 4 the slow replica stopped cancelling the noise of vb, which the detector's rectifier takes at its gate, and the bias group rose from 109 to 168 uV. In attempt 5 the preamplifier at 1.25 times its current gave only 169 against 185 uV for 4.7 uA, because its smaller loads also widened the chain's noise band, so the current went back.
 
 The row is met on the schematic at every corner after attempt 6, with 0.383 mV at fast_hot against 0.4. The plan's 0.35 mV target for extraction margin is not reached. The split bounds it: at fast_hot the detector side gives 307 uV, the preamplifier 170 uV and comparator 1 112 uV. Halving the preamplifier's power needs twice its current (about 19 uA more), and halving the second stage's another 8 uA, which together would bring fast_hot near 0.35 mV at about 122 uA in all, beyond the supply row.
