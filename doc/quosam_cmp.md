@@ -182,9 +182,11 @@ The offsets bench runs comparator 1 with both pairs at one common mode, so it le
 | settle | `signoff sim signoff/quosam.toml settle --corner slow_cold` | 0.695 us, against 0.995 us with the earlier comparators |
 | settle | same, `--corner typical` and `--corner fast_hot` | 0.595 us and 0.595 us, against 0.795 and 0.695 us with the earlier comparators |
 | function | `signoff sim signoff/quosam.toml whole --corner typical` | 0 errors, codes_typical 0, code7_l 322.9 mV |
-| function | same, `--corner slow_cold` | 1 error, see Open items |
+| function | same, `--corner slow_cold` | 1 error in the supply-ramp segment of that time, see below |
 | function | same, `--corner fast_hot`, first sizing of comparators 2 to 7 | 0 errors, code7_l 350.3 mV |
 | idd | `signoff sim signoff/quosam.toml supply --corner typical` | 89.5 uA at 400 mV and 85.0 uA with no input, against 92.5 and 87.9 uA with the earlier comparators |
+
+These runs came before the ladder was refitted, before the preamplifier's output filter went to 1.8 pF and before the supply ramp moved out of the whole bench. In the clean-clone sign-off run at d757032 (`runs/signoff/table.md`, schematic) the settle row reads 0.595, 0.795 and 0.595 us at typical, slow_cold and fast_hot, the supply row 94.1 uA, and the function, start-up and decision rows 0 at every corner.
 
 The thresholds bench finds each threshold from the chain's curve, which the comparators move only through their load on the preamplifier. The shift of 0.2 dB is uniform and is the chain's.
 
@@ -198,7 +200,7 @@ The earlier cell's 48 um2 inputs in strong inversion put about 270 fF each on th
 
 ## Open items
 
-- The supply-ramp segment of the whole bench ends at code 3 instead of 4 at slow_cold (function row). After the ramp the ladder's taps and common mode settle slowly. In a copy of the segment's deck at slow_cold with the earlier comparators (scratch run), the reference pair of comparator 4 sat 53 mV above the preamplifier's common mode and tap pair 3 read 57.4 mV against a chain output of 93.7 mV between 6.5 and 7.5 us. The earlier strong-inversion inputs read code 4 there. Comparators 2 to 7 at a third of the current run near weak inversion at slow_cold, and their balance still moves too far. Either the ladder's common mode must follow the preamplifier's more closely by the end of the start-up hold, or comparators 2 to 7 need more overdrive at slow_cold, which costs current. Neither has been run yet.
+- After a supply ramp the ladder's taps and common mode settle slowly. With the first sizing the supply-ramp segment of the whole bench, then 7 us long, ended at code 3 instead of 4 at slow_cold. The bias now holds its start signal for 19 us at slow_cold, and the start-up benches hold for 22 us, after which the code-3 level reads 3 at every corner (row startup_signal). Comparators 2 to 7 still run near weak inversion at slow_cold, so a ladder common mode far from the preamplifier's moves their balance more than it did with the earlier cell.
 - Mismatch at slow_cold and fast_hot, and mismatch of comparators 2 to 7.
 - The common-mode difference during a staircase, with the clock running.
 - Layout and extraction. Both cells are schematics with estimated wire loads.
