@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from quosam import (MeasurementError, bound_db, crossing, decision_errors, error_db,
                     nominal_thresholds)
@@ -64,10 +65,20 @@ def main():
     corner = Corner()
     typical = corner.name == "typical"
 
-    # TRANSFER CURVE AND TAPS
+    # RUNS
+    # The curve and the two ranges' decisions are independent runs, two at a time, so that the
+    # bench at typical keeps its time within a third of its limit.
     amplitudes = curve_levels(typical)
-    outputs = chain_staircase(corner, "curve", amplitudes)
-    taps = tap_levels(corner, "taps")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        curve = pool.submit(chain_staircase, corner, "curve", amplitudes)
+        runs = {range_name: pool.submit(front_decisions, corner, f"decisions_{range_name}",
+                                        range_name, check_levels(range_name, typical))
+                for range_name in RANGE_PAIRS}
+        outputs = curve.result()
+        taps = tap_levels(corner, "taps")
+        decided = {range_name: run.result() for range_name, run in runs.items()}
+
+    # TRANSFER CURVE AND TAPS
     for amplitude, output in zip(amplitudes, outputs):
         print(f"curve: {amplitude:8.2f} mV in, {output:8.2f} mV out")
 
@@ -84,7 +95,7 @@ def main():
 
         # DECISIONS AT THE LIMITS
         levels = check_levels(range_name, typical)
-        decisions = front_decisions(corner, f"decisions_{range_name}", range_name, levels)
+        decisions = decided[range_name]
         checked = [row[:count] for row in decisions]
         wrong = decision_errors(levels, checked, nominal[:count])
         for level, comparator in wrong:
