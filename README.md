@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone with an empty HOME at commit d757032, which ended SIGNOFF PASS (its table is kept in `runs/signoff/table.md`). The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2b59d69, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Two earlier clean-clone runs of this round, at d757032 and 53f62ec, gave the same values to the last digit. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -90,26 +90,26 @@ The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit d757032. Up to eight runs shared eight cores and each run uses one ngspice thread, so each time is close to the run's CPU time. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`, and every run stays under a third of it.
+Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit 2b59d69. Up to eight runs shared eight cores and each ngspice run uses one thread, so each time is close to the run's CPU time; the thresholds bench runs its curve and its two ranges' decisions two at a time, so its CPU time is about 1.4 times the time given at typical. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`, and every run stays under a third of it.
 
 | Bench | Limit | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|---|
-| thresholds | 20 min | 6.3 min | 2.2 min | 2.2 min | 3 | 10.7 min |
-| offsets | 10 min | 30 s a sample, 42 s at most | - | - | 60 | 29.7 min |
-| noise | 10 min | 0.3 min | 0.3 min | 0.3 min | 3 | 0.9 min |
-| settle | 20 min | 2.2 min | 2.2 min | 2.2 min | 3 | 6.6 min |
+| thresholds | 20 min | 4.3 min | 1.6 min | 1.7 min | 3 | 7.6 min |
+| offsets | 10 min | 30 s a sample, 42 s at most | - | - | 60 | 30.3 min |
+| noise | 10 min | 0.3 min | 0.3 min | 0.3 min | 3 | 0.8 min |
+| settle | 20 min | 1.9 min | 2.2 min | 2.1 min | 3 | 6.1 min |
 | cin | - | under 1 s | under 1 s | under 1 s | 3 | under 0.1 min |
-| supply | 20 min | 6.8 min | - | - | 1 | 6.8 min |
-| whole | 25 min | 5.2 min | 5.3 min | 5.2 min | 3 | 15.7 min |
-| prbs7 | 10 min | 2.5 min | 2.7 min | 2.5 min | 3 | 7.7 min |
-| startup | 25 min | 6.3 min | 6.3 min | 6.1 min | 3 | 18.8 min |
-| startup_signal | 25 min | 5.3 min | 5.4 min | 5.3 min | 3 | 16.0 min |
-| flatness | 10 min | 3.0 min | - | - | 1 | 3.0 min |
-| model | 15 min | 3.8 min | 3.9 min | 3.7 min | 3 | 11.4 min |
+| supply | 20 min | 6.7 min | - | - | 1 | 6.7 min |
+| whole | 25 min | 5.3 min | 5.2 min | 5.2 min | 3 | 15.7 min |
+| prbs7 | 10 min | 2.6 min | 2.8 min | 2.6 min | 3 | 7.9 min |
+| startup | 25 min | 6.0 min | 6.0 min | 5.9 min | 3 | 17.8 min |
+| startup_signal | 25 min | 5.3 min | 5.3 min | 5.2 min | 3 | 15.8 min |
+| flatness | 10 min | 2.8 min | - | - | 1 | 2.8 min |
+| model | 15 min | 3.9 min | 4.0 min | 3.9 min | 3 | 11.7 min |
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
 | flow | 10 min | 1.3 min | - | - | 1 | 1.3 min |
 
-The spec check took 1031 s on eight cores for about 128 minutes of runs, and the two planted faults it reruns 244 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 22 minutes and 139 minutes of CPU, within the 150 minutes that a machine with two cores allows. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist.
+The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 
