@@ -13,7 +13,7 @@ so the sign-off run simulates every analog block as a schematic with estimated w
 until the layouts are drawn again. The rows DR-1 to DR-16 and C-1 to C-4 quote figures of the
 earlier extracted core where they say so. A figure from the model says so. A row's figure that
 names no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
-DR-17 to DR-28 come from a review of the built circuit.
+DR-17 to DR-28 come from a review of the built circuit, DR-29 from the model bench's printout.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +260,9 @@ DR-17 to DR-28 come from a review of the built circuit.
      - Each sample's threshold is found inside a bracket of its own runs, with new brackets
        around the estimate, failing after four.
      - Row code1_h_sigma; ``tests/test_offsets.py``.
+   * - DR-29
+     - The thresholds were given without their input; PRBS7 of the same peak trips code 1
+       about 2.8 dB below the sine.
+     - medium
+     - The README and datasheet give the thresholds for a sine, and PRBS7's code-1 thresholds.
+     - Model bench printout, h_prbs7 and l_prbs7 at each corner.

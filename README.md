@@ -1,6 +1,6 @@
 # QUOSAM
 
-QUOSAM is a signal-amplitude monitor IP for the receive path of an optical-link chip on SKY130. It taps an intermediate stage of the limiting amplifier and reports a 3-bit strength code and a loss-of-signal flag. Its lowest threshold is 40 mV peak, held to a 1 dB mismatch sigma with no trim. The range pin moves all seven thresholds 6 dB up, from 40 to 159 mV peak (range H) to 80 to 318 mV peak (range L).
+QUOSAM is a signal-amplitude monitor IP for the receive path of an optical-link chip on SKY130. It taps an intermediate stage of the limiting amplifier and reports a 3-bit strength code and a loss-of-signal flag. Its lowest threshold is 40 mV peak, held to a 1 dB mismatch sigma with no trim. The range pin moves all seven thresholds 6 dB up, from 40 to 159 mV peak (range H) to 80 to 318 mV peak (range L). The thresholds are for a sine; PRBS7 of the same peak trips lower, see the datasheet.
 
 The tap is AC-coupled into a pair of cascaded CMOS inverters biased at the edge of turn-on. The first inverter's NMOS rectifies, so its average output moves with the square of a small amplitude and nearly linearly above about 100 mV. The second inverter amplifies that average through a resistor ratio. An identical pair with no signal is the reference. A degenerated, resistor-loaded preamplifier amplifies the difference, and seven four-input comparators with StrongARM latches hold it against tap pairs of a res_high_po ladder. Logic bubble-corrects the thermometer code, counts it and filters the loss-of-signal flag.
 
@@ -16,14 +16,14 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2b59d69, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Two earlier clean-clone runs of this round, at d757032 and 53f62ec, gave the same values to the last digit. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2b59d69, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Two earlier clean-clone runs of this round, at d757032 and 53f62ec, and a later one at 35adb48, with the same circuits and benches, gave the same values to the last digit. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.01 dB | 1.66 dB | 0.89 dB | schematic, judged extracted by the specification |
-| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.02 dB | 1.51 dB | 0.90 dB | schematic, judged extracted by the specification |
-| thresholds_h_error, worst of seven, range H | 1 dB | 0.03 dB | - | - | schematic |
-| thresholds_l_error, worst of seven, range L | 1 dB | 0.02 dB | - | - | schematic |
+| code1_h_error, range H code 1 from 40.0 mV, sine | 2.5 dB | 0.01 dB | 1.66 dB | 0.89 dB | schematic, judged extracted by the specification |
+| code1_l_error, range L code 1 from 79.8 mV, sine | 2.5 dB | 0.02 dB | 1.51 dB | 0.90 dB | schematic, judged extracted by the specification |
+| thresholds_h_error, worst of seven, range H, sine | 1 dB | 0.03 dB | - | - | schematic |
+| thresholds_l_error, worst of seven, range L, sine | 1 dB | 0.02 dB | - | - | schematic |
 | code1_h_sigma, 30 samples, one draw at 27 and 85 C | 1 dB | 0.61 dB at 27 C, 0.62 dB at 85 C | - | - | schematic |
 | noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | schematic, estimate from .noise |
 | settle, code 0 to 4 and back at 200 MHz | 1 us | 0.595 us | 0.795 us | 0.595 us | schematic, read every 100 ns |
@@ -38,7 +38,7 @@ The detector, bias and preamplifier were resized on the schematic for the two ro
 | flow_setup, slow and fast, 5 % derate | 0 ns or more | 39.86 ns | - | - | routed logic |
 | flow_hold, slow and fast, 5 % derate | 0 ns or more | 0.23 ns | - | - | routed logic |
 | flow_derate | 5 % or more | 5 % | - | - | routed logic |
-| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 | schematic |
+| thresholds_decisions (own row), wrong comparator decisions at the limits, 200 MHz sine | 0 | 0 | 0 | 0 | schematic |
 | code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 315.2 mV | 286.1 mV | 339.4 mV | schematic |
 | function_prbs7 (own row), order and missing codes with PRBS7 | 0 | 0 | 0 | 0 | schematic |
 | startup_hold (own row), code 0 and los asserted at the end of a 22 us hold after a ramp, no input | 0 | 0 | 0 | 0 | schematic, RTL through d_cosim |
@@ -109,7 +109,7 @@ Time of one run of each bench, read from the file times of the clean-clone sign-
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
 | flow | 10 min | 1.3 min | - | - | 1 | 1.3 min |
 
-The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
+The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The run at 35adb48 took 58 minutes (2882 s for the spec check, 522 s for the faults) and 322 minutes of runs, each bench about 2.6 times as long as at 2b59d69 with the same values; its slowest bench run, startup at slow_cold, took 19.2 of its 25 minutes, over a third of its limit. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 

@@ -1,6 +1,6 @@
 # QUOSAM datasheet
 
-QUOSAM monitors the signal amplitude at a tap of an optical receiver's limiting amplifier on SKY130. It reports a 3-bit strength code and a loss-of-signal flag. Its seven thresholds sit at 40 mV peak and every 2 dB above it in range H, and 6 dB higher in range L, all untrimmed.
+QUOSAM monitors the signal amplitude at a tap of an optical receiver's limiting amplifier on SKY130. It reports a 3-bit strength code and a loss-of-signal flag. Its seven thresholds sit at 40 mV peak and every 2 dB above it in range H, and 6 dB higher in range L, all untrimmed. They are given for a sine. PRBS7 of the same peak carries twice the sine's power, and the detector, square-law at code 1, trips about 2.8 dB lower with it (Operating conditions).
 
 The tap is AC-coupled into two cascaded CMOS inverters biased at the edge of turn-on. Their average output moves with the square of a small amplitude and nearly linearly above about 100 mV. An identical pair with no signal is the reference, a degenerated preamplifier amplifies the difference, and seven four-input comparators with StrongARM latches hold it against tap pairs of a res_high_po ladder. The logic bubble-corrects the thermometer code and filters the loss-of-signal flag.
 
@@ -23,7 +23,8 @@ The tap is AC-coupled into two cascaded CMOS inverters biased at the edge of tur
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Input | sine from 200 MHz to 1.25 GHz, or 1.25 Gb/s PRBS7, up to 400 mV peak |
+| Input | sine from 200 MHz to 1.25 GHz, or 1.25 Gb/s PRBS7, up to 400 mV peak; the thresholds hold for the sine |
+| Code 1 with 1.25 Gb/s PRBS7 | range H 28.8, 23.7 and 32.0 mV peak, range L 58.4, 48.7 and 64.9 mV peak (typical, slow_cold, fast_hot), against 39.9, 32.9 and 44.3 and 79.5, 66.7 and 88.7 mV with a 1 GHz sine: where the chain crosses pairs 0 and 3, schematic, model bench of the clean-clone sign-off run at 35adb48 |
 | Corners held | typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low) |
 
 The code needs up to about 20 us after the supply ramp (19 us at slow_cold, 12 us at typical, schematic): the bias charges the tail gates and the coupling capacitors, and its start signal keeps the filters of vb and of the replica bypassed until both have settled.
@@ -32,14 +33,14 @@ The code needs up to about 20 us after the supply ramp (19 us at slow_cold, 12 u
 
 The detector, bias and preamplifier have since been resized on the schematic for the code-1 sigma and noise rows, and their layouts wait to be drawn again. The README's results give this round's figures, from the schematic. The table below is of the earlier extracted core and is brought to the redrawn core with the layouts.
 
-Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. Every figure is from the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9) unless it names another run.
+Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. The threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. Every figure is from the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9) unless it names another run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Range H code-1 threshold | 40.0 mV within 2.5 dB | +0.29 dB | 1.33 dB | 1.36 dB | E |
-| Range L code-1 threshold | 79.8 mV within 2.5 dB | +0.29 dB | 1.20 dB | 1.31 dB | E |
-| Worst of seven thresholds, range H and L | 1 dB | 0.31 and 0.35 dB | - | - | E |
-| Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1 | 0 | 0 | 0 | 0 | E |
+| Range H code-1 threshold, sine | 40.0 mV within 2.5 dB | +0.29 dB | 1.33 dB | 1.36 dB | E |
+| Range L code-1 threshold, sine | 79.8 mV within 2.5 dB | +0.29 dB | 1.20 dB | 1.31 dB | E |
+| Worst of seven thresholds, range H and L, sine | 1 dB | 0.31 and 0.35 dB | - | - | E |
+| Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1, 200 MHz sine | 0 | 0 | 0 | 0 | E |
 | Sigma of the range H code-1 threshold, 30 samples at 27 and 85 C | 1 dB | 1.22 and 1.23 dB, not met | - | - | E |
 | Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.59 mV, not met | 0.42 mV, not met | 0.78 mV, not met | E |
 | Code settling, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us | E |

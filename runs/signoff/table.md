@@ -1,4 +1,4 @@
-# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit 2b59d69; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032 and 53f62ec gave the same values.csv
+# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit 2b59d69; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032, 53f62ec and 35adb48 gave the same values.csv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
