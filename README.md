@@ -109,7 +109,7 @@ Time of one run of each bench, read from the file times of the clean-clone sign-
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
 | flow | 10 min | 1.3 min | - | - | 1 | 1.3 min |
 
-The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The run at 35adb48 took 58 minutes (2882 s for the spec check, 522 s for the faults) and 322 minutes of runs, each bench about 2.6 times as long as at 2b59d69 with the same values; its slowest bench run, startup at slow_cold, took 19.2 of its 25 minutes, over a third of its limit. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
+The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The run at 35adb48 took 58 minutes (2882 s for the spec check, 522 s for the faults) and 322 minutes of runs, each bench about 2.6 times as long as at 2b59d69 with the same values; nine benches then took over a third of their limit (longest run of each: supply 19.9 of 20 min, startup 19.2 of 25, whole 18.0 of 25, startup_signal 16.8 of 25, thresholds 11.5 of 20, model 8.5 of 15, settle 6.8 of 20, flatness 6.7 of 10, prbs7 6.0 of 10). The noise bench alone at typical on the idle machine took 32 s against 18 s at 2b59d69 among eight runs, so each core ran slower; the cause is not traced. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 
