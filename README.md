@@ -20,10 +20,10 @@ The detector, bias and preamplifier were resized on the schematic for the two ro
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| code1_h_error, range H code 1 from 40.0 mV, sine | 2.5 dB | 0.01 dB | 1.66 dB | 0.89 dB | schematic, judged extracted by the specification |
-| code1_l_error, range L code 1 from 79.8 mV, sine | 2.5 dB | 0.02 dB | 1.51 dB | 0.90 dB | schematic, judged extracted by the specification |
-| thresholds_h_error, worst of seven, range H, sine | 1 dB | 0.03 dB | - | - | schematic |
-| thresholds_l_error, worst of seven, range L, sine | 1 dB | 0.02 dB | - | - | schematic |
+| code1_h_error, range H code 1 from 40.0 mV | 2.5 dB | 0.01 dB | 1.66 dB | 0.89 dB | schematic, judged extracted by the specification |
+| code1_l_error, range L code 1 from 79.8 mV | 2.5 dB | 0.02 dB | 1.51 dB | 0.90 dB | schematic, judged extracted by the specification |
+| thresholds_h_error, worst of seven, range H | 1 dB | 0.03 dB | - | - | schematic |
+| thresholds_l_error, worst of seven, range L | 1 dB | 0.02 dB | - | - | schematic |
 | code1_h_sigma, 30 samples, one draw at 27 and 85 C | 1 dB | 0.61 dB at 27 C, 0.62 dB at 85 C | - | - | schematic |
 | noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | schematic, estimate from .noise |
 | settle, code 0 to 4 and back at 200 MHz | 1 us | 0.595 us | 0.795 us | 0.595 us | schematic, read every 100 ns |
@@ -38,7 +38,7 @@ The detector, bias and preamplifier were resized on the schematic for the two ro
 | flow_setup, slow and fast, 5 % derate | 0 ns or more | 39.86 ns | - | - | routed logic |
 | flow_hold, slow and fast, 5 % derate | 0 ns or more | 0.23 ns | - | - | routed logic |
 | flow_derate | 5 % or more | 5 % | - | - | routed logic |
-| thresholds_decisions (own row), wrong comparator decisions at the limits, 200 MHz sine | 0 | 0 | 0 | 0 | schematic |
+| thresholds_decisions (own row), wrong comparator decisions at the limits | 0 | 0 | 0 | 0 | schematic |
 | code7_l (own row), range L code 7 with a 200 MHz sine | 380 mV | 315.2 mV | 286.1 mV | 339.4 mV | schematic |
 | function_prbs7 (own row), order and missing codes with PRBS7 | 0 | 0 | 0 | 0 | schematic |
 | startup_hold (own row), code 0 and los asserted at the end of a 22 us hold after a ramp, no input | 0 | 0 | 0 | 0 | schematic, RTL through d_cosim |

@@ -37,10 +37,10 @@ Source: E is the extracted core (detector, bias and preamplifier drawn and extra
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Range H code-1 threshold, sine | 40.0 mV within 2.5 dB | +0.29 dB | 1.33 dB | 1.36 dB | E |
-| Range L code-1 threshold, sine | 79.8 mV within 2.5 dB | +0.29 dB | 1.20 dB | 1.31 dB | E |
-| Worst of seven thresholds, range H and L, sine | 1 dB | 0.31 and 0.35 dB | - | - | E |
-| Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1, 200 MHz sine | 0 | 0 | 0 | 0 | E |
+| Range H code-1 threshold | 40.0 mV within 2.5 dB | +0.29 dB | 1.33 dB | 1.36 dB | E |
+| Range L code-1 threshold | 79.8 mV within 2.5 dB | +0.29 dB | 1.20 dB | 1.31 dB | E |
+| Worst of seven thresholds, range H and L | 1 dB | 0.31 and 0.35 dB | - | - | E |
+| Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1 | 0 | 0 | 0 | 0 | E |
 | Sigma of the range H code-1 threshold, 30 samples at 27 and 85 C | 1 dB | 1.22 and 1.23 dB, not met | - | - | E |
 | Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.59 mV, not met | 0.42 mV, not met | 0.78 mV, not met | E |
 | Code settling, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us | E |
