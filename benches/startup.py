@@ -20,8 +20,9 @@ def main():
     # Steps come 25 ns after a falling clock edge, as the levels do.
     step_at = START + HOLD + 25e-9
     plan = [(0.0, "H", 0, HOLD), (0.0, "H", 0, AFTER)]
-    _, samples, _ = run_whole(corner, plan, "quiet", "whole_cosim.sp", ramp_supply=True,
-                              supply_step=(step_at, SUPPLY_STEP))
+    # With no carrier a 1 ns step serves, and reads the same codes and flags as 250 ps.
+    _, samples, _ = run_whole(corner, plan, "quiet", "whole_cosim.sp", step="1n",
+                              ramp_supply=True, supply_step=(step_at, SUPPLY_STEP))
     show(samples)
     end = START + HOLD
     emit("hold_errors", wrong_reads(samples, end - 1.0e-6, end, 0, los=1))
