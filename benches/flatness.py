@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from quosam import MeasurementError, crossing, error_db
 from quosam.bench import Corner, emit
@@ -21,7 +22,11 @@ def thresholds(corner, frequency, taps):
 def main():
     corner = Corner()
     taps = tap_levels(corner, "taps")
-    found = {frequency: thresholds(corner, frequency, taps) for frequency in FREQUENCIES}
+    # Two curves at a time, so that the bench keeps within a third of its limit.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {frequency: pool.submit(thresholds, corner, frequency, taps)
+                for frequency in FREQUENCIES}
+        found = {frequency: run.result() for frequency, run in runs.items()}
     spreads = []
     for pair in range(10):
         values = [found[frequency][pair] for frequency in FREQUENCIES]

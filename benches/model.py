@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from quosam import MeasurementError, crossing, read_figures, read_wrdata
 from quosam.bench import DECKS, ROOT, Corner, emit
@@ -29,9 +30,9 @@ def law(corner, waveform):
     fitted = [index for index, level in enumerate(LEVELS) if level >= FIT_FROM_MV]
     gain, knee = fit_law([LEVELS[index] for index in fitted],
                          [detector[index] for index in fitted], zero)
-    for level, value, output in zip(LEVELS, detector, chain):
-        print(f"{waveform}: {level:7.2f} mV in, detector {value:8.3f} mV, chain {output:8.3f} mV")
-    return chain, zero, gain, knee
+    lines = [f"{waveform}: {level:7.2f} mV in, detector {value:8.3f} mV, chain {output:8.3f} mV"
+             for level, value, output in zip(LEVELS, detector, chain)]
+    return chain, zero, gain, knee, lines
 
 
 def transistor_threshold(chain, tap):
@@ -76,8 +77,12 @@ def main():
     corner = Corner()
 
     # BLOCKS AT THIS CORNER
-    sine_chain, zero, sine_gain, sine_knee = law(corner, "sine")
-    prbs_chain, _, prbs_gain, prbs_knee = law(corner, "prbs7")
+    # The two staircases go two at a time, so that the bench keeps within a third of its limit.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        laws = [pool.submit(law, corner, waveform) for waveform in ("sine", "prbs7")]
+        sine_chain, zero, sine_gain, sine_knee, sine_lines = laws[0].result()
+        prbs_chain, _, prbs_gain, prbs_knee, prbs_lines = laws[1].result()
+    print("\n".join(sine_lines + prbs_lines))
     preamp_gain, preamp_limit = preamp(corner)
     taps = tap_levels(corner, "taps")
     probes = read_probes(DECKS / "probes.inc")

@@ -66,10 +66,10 @@ def main():
     typical = corner.name == "typical"
 
     # RUNS
-    # The curve and the two ranges' decisions are independent runs, two at a time, so that the
+    # The curve and the two ranges' decisions are independent runs, three at a time, so that the
     # bench at typical keeps its time within a third of its limit.
     amplitudes = curve_levels(typical)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(chain_staircase, corner, "curve", amplitudes)
         runs = {range_name: pool.submit(front_decisions, corner, f"decisions_{range_name}",
                                         range_name, check_levels(range_name, typical))
