@@ -8,7 +8,9 @@ QUOSAM comparator offset ramp, decision time and supply current
 .param overdrive = 4m
 .param ref_length = 150
 .param ref_side = 22
+.param decide = 1
 .csparam level_given = {level}
+.csparam decide = {decide}
 
 * SUPPLIES
 Vdd_cmp vdd_cmp 0 {vdd}
@@ -148,8 +150,8 @@ echo "cmp_lag_mv = $&lag_mv"
 echo "cmp_idd_ua = $&idd_ua"
 
 * DECISION TIME
-* Taken at zero level only.
-if level_given <> 0
+* Taken at zero level only, and left out where decide is 0.
+if level_given <> 0 | decide = 0
   quit 0
 end
 
