@@ -12,7 +12,7 @@ def main():
     taps = tap_levels(corner, "taps")
 
     # ORDER AND MISSING CODES, PRBS7
-    found, errors = pair_crossings(corner, "prbs7", PRBS_RATE, taps, halves=True)
+    found, errors = pair_crossings(corner, "prbs7", PRBS_RATE, taps)
     _, judged = judge_ranges("prbs7", found)
     emit("function_errors", errors + judged)
 

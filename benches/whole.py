@@ -1,6 +1,5 @@
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from quosam import MeasurementError, crossing, nominal_thresholds, windows
 from quosam.bench import ROOT, Corner, emit
@@ -18,25 +17,10 @@ LOGIC = "build/logic/quosam_logic.vvp"
 
 # CHAIN STAIRCASES
 
-def staircase(corner, waveform, frequency, halves):
-    """Chain outputs over STAIRCASE, in one run or in two halves two at a time."""
-    name = f"staircase_{waveform}"
-    if not halves:
-        return chain_staircase(corner, name, STAIRCASE, frequency=frequency, waveform=waveform)
-
-    # Each half starts from zero input, so the upper one holds its first level 2.1 us.
-    middle = len(STAIRCASE) // 2
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        lower = pool.submit(chain_staircase, corner, f"{name}_lower", STAIRCASE[:middle],
-                            frequency=frequency, waveform=waveform)
-        upper = pool.submit(chain_staircase, corner, f"{name}_upper", STAIRCASE[middle:],
-                            frequency=frequency, first_hold=2.1e-6, waveform=waveform)
-        return lower.result() + upper.result()
-
-
-def pair_crossings(corner, waveform, frequency, taps, halves=False):
+def pair_crossings(corner, waveform, frequency, taps):
     """Amplitude where the chain output crosses each of the ten pairs, or None where it never does."""
-    outputs = staircase(corner, waveform, frequency, halves)
+    outputs = chain_staircase(corner, f"staircase_{waveform}", STAIRCASE, frequency=frequency,
+                              waveform=waveform)
     errors = 0
     for index in range(1, len(outputs)):
         if outputs[index] <= outputs[index - 1]:
@@ -85,19 +69,20 @@ def judge_ranges(waveform, found):
 
 # WHOLE CIRCUIT
 
-def sequences(middles):
-    """Levels, range and expected code of each segment, in two runs: range H up from code 0 to
-    400 mV and range L at 400 mV, then range L down from code 6 to code 0, zero input for the
-    loss-of-signal flag, one code-1 level and one code-2 level."""
+def sequence(middles):
+    """Levels, range and expected code of each segment: range H up from code 0 to 400 mV, range L
+    down from 400 mV to code 0, then zero input for the loss-of-signal flag, one code-1 level and
+    one code-2 level."""
     # Range L runs downward, so that no segment starts with a fall from 400 mV to code 0, a step
     # far larger than the settling the specification sets.
-    upward = [(level, "H", code, HOLD) for code, level in enumerate(middles["H"])]
-    upward += [(TOP, "H", 7, HOLD), (TOP, "L", 7, HOLD)]
-    downward = [(level, "L", code, HOLD) for code, level in reversed(list(enumerate(middles["L"])))]
-    downward.append((0.0, "L", 0, 1.6e-6))
-    downward.append((middles["L"][1], "L", 1, HOLD))
-    downward.append((middles["L"][2], "L", 2, HOLD))
-    return {"codes_up": upward, "codes_down": downward}
+    plan = [(level, "H", code, HOLD) for code, level in enumerate(middles["H"])]
+    plan.append((TOP, "H", 7, HOLD))
+    plan.append((TOP, "L", 7, HOLD))
+    plan += [(level, "L", code, HOLD) for code, level in reversed(list(enumerate(middles["L"])))]
+    plan.append((0.0, "L", 0, 1.6e-6))
+    plan.append((middles["L"][1], "L", 1, HOLD))
+    plan.append((middles["L"][2], "L", 2, HOLD))
+    return plan
 
 
 def main():
@@ -130,17 +115,10 @@ def main():
         code_errors = None
         function_errors += 1
     else:
-        # The two runs go two at a time, so that the bench keeps within a third of its limit.
-        plans = sequences(middles)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(run_whole, corner, plan, name, "whole_cosim.sp")
-                    for name, plan in plans.items()}
-            results = {name: run.result() for name, run in runs.items()}
-        code_errors = 0
-        for name, plan in plans.items():
-            edges, samples, release = results[name]
-            code_errors += check_codes(plan, edges, samples)
-            function_errors += check_los(samples, release)
+        plan = sequence(middles)
+        edges, samples, release = run_whole(corner, plan, "codes", "whole_cosim.sp")
+        code_errors = check_codes(plan, edges, samples)
+        function_errors += check_los(samples, release)
         if not typical:
             function_errors += code_errors
 
