@@ -13,7 +13,8 @@ so the sign-off run simulates every analog block as a schematic with estimated w
 until the layouts are drawn again. The rows DR-1 to DR-16 and C-1 to C-4 quote figures of the
 earlier extracted core where they say so. A figure from the model says so. A row's figure that
 names no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
-DR-17 to DR-28 come from a review of the built circuit, DR-29 from the model bench's printout.
+DR-17 to DR-28 come from a review of the built circuit, DR-29 from the model bench's printout,
+DR-30 from a CI run that failed.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +267,11 @@ DR-17 to DR-28 come from a review of the built circuit, DR-29 from the model ben
      - medium
      - The README and datasheet give the thresholds for a sine, and PRBS7's code-1 thresholds.
      - Model bench printout, h_prbs7 and l_prbs7 at each corner.
+   * - DR-30
+     - On a slower machine the supply bench took 19.9 of its 20 minutes, and a CI run of
+       the same tree failed after 58 minutes.
+     - high
+     - Supply bench at reltol 1e-3 with KLU and a 100 ps step over 1.5 us, the ramp with no
+       input at a 1 ns step, offsets without the decision-time run
+       (``failures/bench-time-out.md``).
+     - CPU table in the README; clean-clone run.
