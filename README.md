@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2b59d69, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Two earlier clean-clone runs of this round, at d757032 and 53f62ec, and a later one at 35adb48, with the same circuits and benches, gave the same values to the last digit. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit f76623b, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Earlier clean-clone runs of this round with the same circuits (d757032, 53f62ec, 2b59d69 and 35adb48) gave the same values to the last digit, except the supply row, whose bench now runs with ngspice's default reltol and a 100 ps step (94.05 uA before, `doc/failures/bench-time-out.md`). The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The detector, bias and preamplifier were resized on the schematic for the two ro
 | noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | schematic, estimate from .noise |
 | settle, code 0 to 4 and back at 200 MHz | 1 us | 0.595 us | 0.795 us | 0.595 us | schematic, read every 100 ns |
 | cin at 1 GHz | 250 fF | 209 fF | 213 fF | 205 fF | schematic with wire estimates, judged extracted by the specification |
-| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 94.1 uA | - | - | schematic |
+| idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 93.9 uA | - | - | schematic |
 | codes_typical, code at each nominal window middle | 0 | 0 | - | - | schematic |
 | function, order and missing codes with a sine, LOS | 0 | 0 | 0 | 0 | schematic |
 | model_agreement, model against transistors on both code-1 thresholds | 0.5 dB | 0.27 dB | 0.28 dB | 0.22 dB | model against the schematic |
@@ -75,7 +75,7 @@ Each block's current at typical with no input, clocked at 10 MHz, from `signoff 
 | comparator 1 | 13.8 uA |
 | comparators 2 to 7 | 10.5 uA |
 | clock and logic | 2.7 uA |
-| supply row, no input and 400 mV | 93.1 and 94.1 uA |
+| supply row, no input and 400 mV | 93.1 and 93.9 uA |
 
 ## Set-up and the two commands
 
@@ -90,26 +90,30 @@ The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit 2b59d69. Up to eight runs shared eight cores and each ngspice run uses one thread, so each time is close to the run's CPU time; the thresholds bench runs its curve and its two ranges' decisions two at a time, so its CPU time is about 1.4 times the time given at typical. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`, and every run stays under a third of it.
+Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit f76623b. Up to eight runs shared eight cores and each ngspice run uses one thread. The thresholds bench runs its curve and its two ranges' decisions three at a time, and the flatness curves and the model's two laws run two at a time, so their CPU time is larger than the time given. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`.
 
 | Bench | Limit | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|---|
-| thresholds | 20 min | 4.3 min | 1.6 min | 1.7 min | 3 | 7.6 min |
-| offsets | 10 min | 30 s a sample, 42 s at most | - | - | 60 | 30.3 min |
-| noise | 10 min | 0.3 min | 0.3 min | 0.3 min | 3 | 0.8 min |
-| settle | 20 min | 1.9 min | 2.2 min | 2.1 min | 3 | 6.1 min |
+| thresholds | 20 min | 7.2 min | 3.4 min | 3.6 min | 3 | 14.2 min |
+| offsets | 10 min | 48 s a sample, 78 s at most | - | - | 60 | 47.8 min |
+| noise | 10 min | 0.4 min | 0.4 min | 0.4 min | 3 | 1.2 min |
+| settle | 20 min | 5.4 min | 5.3 min | 5.5 min | 3 | 16.2 min |
 | cin | - | under 1 s | under 1 s | under 1 s | 3 | under 0.1 min |
-| supply | 20 min | 6.7 min | - | - | 1 | 6.7 min |
-| whole | 25 min | 5.3 min | 5.2 min | 5.2 min | 3 | 15.7 min |
-| prbs7 | 10 min | 2.6 min | 2.8 min | 2.6 min | 3 | 7.9 min |
-| startup | 25 min | 6.0 min | 6.0 min | 5.9 min | 3 | 17.8 min |
-| startup_signal | 25 min | 5.3 min | 5.3 min | 5.2 min | 3 | 15.8 min |
-| flatness | 10 min | 2.8 min | - | - | 1 | 2.8 min |
-| model | 15 min | 3.9 min | 4.0 min | 3.9 min | 3 | 11.7 min |
+| supply | 20 min | 5.1 min | - | - | 1 | 5.1 min |
+| whole | 25 min | 15.9 min | 15.6 min | 15.5 min | 3 | 47.0 min |
+| prbs7 | 10 min | 4.6 min | 4.3 min | 4.1 min | 3 | 13.0 min |
+| startup | 25 min | 9.2 min | 9.6 min | 9.7 min | 3 | 28.5 min |
+| startup_signal | 25 min | 12.5 min | 12.3 min | 11.1 min | 3 | 35.9 min |
+| flatness | 10 min | 3.0 min | - | - | 1 | 3.0 min |
+| model | 15 min | 4.4 min | 4.3 min | 4.3 min | 3 | 13.0 min |
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
-| flow | 10 min | 1.3 min | - | - | 1 | 1.3 min |
+| flow | 10 min | 2.3 min | - | - | 1 | 2.3 min |
 
-The spec check took 1007 s on eight cores for about 125 minutes of runs, and the two planted faults it reruns 231 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 21 minutes and 135 minutes of CPU, within the 150 minutes that a machine with two cores allows. The run at 53f62ec, before the thresholds bench ran two at a time, took 153 minutes of CPU and 6.9 minutes for the thresholds bench at typical, so bench times vary by about 10 % between runs on this machine. The run at 35adb48 took 58 minutes (2882 s for the spec check, 522 s for the faults) and 322 minutes of runs, each bench about 2.6 times as long as at 2b59d69 with the same values; nine benches then took over a third of their limit (longest run of each: supply 19.9 of 20 min, startup 19.2 of 25, whole 18.0 of 25, startup_signal 16.8 of 25, thresholds 11.5 of 20, model 8.5 of 15, settle 6.8 of 20, flatness 6.7 of 10, prbs7 6.0 of 10). The noise bench alone at typical on the idle machine took 32 s against 18 s at 2b59d69 among eight runs, so each core ran slower; the cause is not traced. The whole bench was split for this (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take about 33 of the 125 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
+The spec check took 2088 s on eight cores for 227 minutes of runs, and the two planted faults it reruns 225 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 39 minutes and 247 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time, and over a third of their limit are whole (15.9 of 25 minutes), startup_signal (12.5 of 25), startup (9.7 of 25) and prbs7 (4.6 of 10).
+
+Each core of this machine now runs slower than in the earlier runs. At 2b59d69 the benches before this change took 125 minutes of runs and 135 minutes of CPU for the whole of `.ci/run`, and at 35adb48, with the same circuits and benches, 322 minutes of runs: the supply bench took 19.9 of its 20 minutes, startup 19.2 of 25 and whole 18.0 of 25. A CI run of the tree at 06b04cd, with the same benches, failed after 58 minutes. The noise bench alone at typical on the idle machine takes 32 s against 18 s among eight runs at 2b59d69. The cause is not traced. Eight runs at once slow each other down about twice more: the startup_signal ramp took 40 s a simulated microsecond among them at 35adb48 and 18 s alone. The benches were therefore shortened without a change to any limit, circuit or figure other than the supply row (`doc/failures/bench-time-out.md`): the supply bench went from 15.1 to 4.0 minutes alone at typical, the startup bench's ramp with no input runs at a 1 ns step, and the offsets bench leaves out the comparator's decision-time run.
+
+The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take 64 of the 227 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 

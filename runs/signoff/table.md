@@ -1,4 +1,4 @@
-# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit 2b59d69; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032, 53f62ec and 35adb48 gave the same values.csv
+# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit f76623b; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032, 53f62ec, 2b59d69 and 35adb48 gave the same values.csv except the supply row (94.05 uA), whose bench settings changed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -11,7 +11,7 @@
 | Input-referred noise, stretch goal | at most 0.25 | 0.38282 | mV rms | fast_hot | 0.23742 | 0.38282 | missed on the schematic (stretch) |
 | Code settling after a 200 MHz step from code 0 to code 4 and back, whole circuit with its logic | at most 1 | 0.795 | us | slow_cold | 0.595 | 0.795 | met on the schematic |
 | Input capacitance at the tap at 1 GHz, extracted | at most 250 | 213.11 | fF | slow_cold | 205.39 | 213.11 | met on the schematic |
-| Supply current clocked at 10 MHz, worst of no input and a 400 mV peak input | at most 100 | 94.05 | uA | typical | 94.05 | 94.05 | met on the schematic |
+| Supply current clocked at 10 MHz, worst of no input and a 400 mV peak input | at most 100 | 93.911 | uA | typical | 93.911 | 93.911 | met on the schematic |
 | Each threshold's spread from 200 MHz to 1.25 GHz | at most 0.5 | 0.046731 | dB | typical | 0.046731 | 0.046731 | met on the schematic (stretch) |
 | Wrong codes with a sine at the middle of every code of both ranges and at 400 mV peak | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Non-monotonic or missing codes up to 400 mV peak with a sine and with PRBS7, and wrong loss-of-signal flags, over both ranges | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
