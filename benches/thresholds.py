@@ -66,8 +66,8 @@ def main():
     typical = corner.name == "typical"
 
     # RUNS
-    # The curve and the two ranges' decisions are independent runs, three at a time, so that the
-    # bench at typical keeps its time within a third of its limit.
+    # The curve and the two ranges' decisions are independent runs, three at a time, to shorten
+    # the bench at typical.
     amplitudes = curve_levels(typical)
     with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(chain_staircase, corner, "curve", amplitudes)

@@ -8,7 +8,7 @@ Each core ran slower than in earlier runs: the supply bench alone on the idle ma
 
 ## Fix
 - Supply bench: the current is no rectified average, so reltol 1e-3 with KLU and a 100 ps step over 1.5 us serve. The row reads 93.9 uA against 94.05 uA, and the bench takes 4.0 minutes alone against 15.1.
-- Startup bench: the ramp with no input runs with a 1 ns step. At typical it reads the same codes and flags as with 250 ps, and the bench takes 7.1 minutes alone against about 15.
+- Startup bench: the ramp with no input runs with a 1 ns step. It reads the same codes and flags as with 250 ps at every corner (clean-clone runs at 35adb48 and f76623b), and the bench takes 7.1 minutes alone at typical against about 15.
 - Offsets bench: the comparator ramp leaves out the decision-time run, half of that deck's time. Both sigmas read the same to the last digit.
 - The flatness curves and the model's two laws run two at a time, and the thresholds bench's three runs at once. They print the same figures at typical.
 
