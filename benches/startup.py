@@ -20,7 +20,8 @@ def main():
     # Steps come 25 ns after a falling clock edge, as the levels do.
     step_at = START + HOLD + 25e-9
     plan = [(0.0, "H", 0, HOLD), (0.0, "H", 0, AFTER)]
-    # With no carrier a 1 ns step serves, and reads the same codes and flags as 250 ps at every corner.
+    # With no carrier a 1 ns step serves, and reads the same codes and flags as 250 ps at
+    # every corner.
     _, samples, _ = run_whole(corner, plan, "quiet", "whole_cosim.sp", step="1n",
                               ramp_supply=True, supply_step=(step_at, SUPPLY_STEP))
     show(samples)
