@@ -3,13 +3,14 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from quosam import MeasurementError, crossing, read_figures, read_wrdata
+from quosam import MeasurementError, crossing, read_wrdata
 from quosam.bench import DECKS, ROOT, Corner, emit
 from quosam.chain import chain_staircase, tap_levels
 from quosam.model import (agreement_db, fit_law, fit_preamp, parameter_file, read_model_output)
 from quosam.spice import read_probes
 
 from benches.noise import chain_groups, chain_noise, comparator_inputs, comparator_noise
+from benches.offsets import comparator_offset
 
 # Zero, then 2 dB steps from 10 to 400 mV peak. The law is fitted from 20 mV up, where the
 # detector output is well above the settling error of its average.
@@ -90,8 +91,7 @@ def main():
     comparator_powers, _ = comparator_noise(corner, common, comparator_inputs(probes))
     chain_rms = math.sqrt(chain_power)
     comparator_rms = math.sqrt(sum(comparator_powers.values()))
-    ramp = corner.run_deck("comparator", "cmp_ramp.sp", {"vcm": f"{common:.6f}"})
-    offset = read_figures(ramp, ["cmp_offset_mv"])["cmp_offset_mv"]
+    offset = comparator_offset(corner, common, "comparator")
 
     # MODEL
     values = {"DETECTOR_ZERO_MV": zero, "SINE_GAIN": sine_gain, "SINE_KNEE_MV": sine_knee,

@@ -8,9 +8,9 @@ from quosam.offsets import bracketed_threshold, share_db
 LOW, HIGH = 36.0, 44.0
 
 
-def comparator_offset(corner, common):
+def comparator_offset(corner, common, name="ramp"):
     """Offset of comparator 1 alone from a slow ramp at the preamplifier's common mode, in mV."""
-    log = corner.run_deck("ramp", "cmp_ramp.sp", {"vcm": f"{common:.6f}", "decide": 0})
+    log = corner.run_deck(name, "cmp_ramp.sp", {"vcm": f"{common:.6f}", "decide": 0})
     return read_figures(log, ["cmp_offset_mv"])["cmp_offset_mv"]
 
 
