@@ -272,6 +272,6 @@ DR-30 from a CI run that failed.
        the same tree failed after 58 minutes.
      - high
      - Supply bench at reltol 1e-3 with KLU and a 100 ps step over 1.5 us, the ramp with no
-       input at a 1 ns step, offsets without the decision-time run
+       input at a 1 ns step, offsets and model without the decision-time run
        (``failures/bench-time-out.md``).
      - CPU table in the README; clean-clone run.

@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit f76623b, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Earlier clean-clone runs of this round with the same circuits (d757032, 53f62ec, 2b59d69 and 35adb48) gave the same values to the last digit, except the supply row, whose bench now runs with ngspice's default reltol and a 100 ps step (94.05 uA before, `doc/failures/bench-time-out.md`). The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier were resized on the schematic for the two rows on the main figure, the code-1 sigma and the noise, after their layouts had been drawn, and the comparator became two cells. Until those layouts are drawn again, every analog block is simulated as a schematic with estimated wire loads, including the rows that the specification judges on the extracted core (both code-1 thresholds and the input capacitance). The earlier extracted core's figures are kept in `runs/attempts/` and in the datasheet. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit d8328c4, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Earlier clean-clone runs of this round with the same circuits (d757032, 53f62ec, 2b59d69, 35adb48 and f76623b) gave the same values to the last digit, except the supply row, whose bench now runs with ngspice's default reltol and a 100 ps step (94.05 uA before, `doc/failures/bench-time-out.md`). The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same schematic at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -90,30 +90,30 @@ The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit f76623b. Up to eight runs shared eight cores and each ngspice run uses one thread. The thresholds bench runs its curve and its two ranges' decisions three at a time, and the flatness curves and the model's two laws run two at a time, so their CPU time is larger than the time given. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`.
+Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit d8328c4. Up to eight runs shared eight cores and each ngspice run uses one thread. The thresholds bench runs its curve and its two ranges' decisions three at a time, and the flatness curves and the model's two laws run two at a time, so their CPU time is larger than the time given. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`.
 
 | Bench | Limit | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|---|
-| thresholds | 20 min | 7.2 min | 3.4 min | 3.6 min | 3 | 14.2 min |
-| offsets | 10 min | 48 s a sample, 78 s at most | - | - | 60 | 47.8 min |
-| noise | 10 min | 0.4 min | 0.4 min | 0.4 min | 3 | 1.2 min |
-| settle | 20 min | 5.4 min | 5.3 min | 5.5 min | 3 | 16.2 min |
+| thresholds | 20 min | 9.9 min | 5.0 min | 4.8 min | 3 | 19.7 min |
+| offsets | 10 min | 67 s a sample, 91 s at most | - | - | 60 | 67.0 min |
+| noise | 10 min | 0.7 min | 0.7 min | 0.7 min | 3 | 2.1 min |
+| settle | 20 min | 7.7 min | 7.3 min | 7.5 min | 3 | 22.5 min |
 | cin | - | under 1 s | under 1 s | under 1 s | 3 | under 0.1 min |
-| supply | 20 min | 5.1 min | - | - | 1 | 5.1 min |
-| whole | 25 min | 15.9 min | 15.6 min | 15.5 min | 3 | 47.0 min |
-| prbs7 | 10 min | 4.6 min | 4.3 min | 4.1 min | 3 | 13.0 min |
-| startup | 25 min | 9.2 min | 9.6 min | 9.7 min | 3 | 28.5 min |
-| startup_signal | 25 min | 12.5 min | 12.3 min | 11.1 min | 3 | 35.9 min |
-| flatness | 10 min | 3.0 min | - | - | 1 | 3.0 min |
-| model | 15 min | 4.4 min | 4.3 min | 4.3 min | 3 | 13.0 min |
+| supply | 20 min | 6.9 min | - | - | 1 | 6.9 min |
+| whole | 25 min | 20.1 min | 19.5 min | 19.9 min | 3 | 59.5 min |
+| prbs7 | 10 min | 6.6 min | 6.3 min | 5.4 min | 3 | 18.4 min |
+| startup | 25 min | 11.7 min | 12.3 min | 11.9 min | 3 | 35.9 min |
+| startup_signal | 25 min | 16.3 min | 16.3 min | 15.9 min | 3 | 48.5 min |
+| flatness | 10 min | 4.8 min | - | - | 1 | 4.8 min |
+| model | 15 min | 6.8 min | 6.1 min | 5.9 min | 3 | 18.8 min |
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
-| flow | 10 min | 2.3 min | - | - | 1 | 2.3 min |
+| flow | 10 min | 3.0 min | - | - | 1 | 3.0 min |
 
-The spec check took 2088 s on eight cores for 227 minutes of runs, and the two planted faults it reruns 225 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 39 minutes and 247 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time, and over a third of their limit are whole (15.9 of 25 minutes), startup_signal (12.5 of 25), startup (9.7 of 25) and prbs7 (4.6 of 10).
+The spec check took 2814 s on eight cores for 307 minutes of runs, and the two planted faults it reruns 291 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 53 minutes and 331 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time. Nine benches took over a third of their limit (thresholds, settle, supply, whole, prbs7, startup, startup_signal, flatness and model), and whole took 20.1 of its 25 minutes, which leaves it at risk of its time-out on a slower run. The run at f76623b, an hour earlier with the same benches except the model bench's comparator run, took 39 minutes, 247 minutes of CPU and 227 minutes of runs, with whole at 15.9 and startup_signal at 12.5 minutes, so run times on this machine now vary by about a third from one run to the next.
 
-Each core of this machine now runs slower than in the earlier runs. At 2b59d69 the benches before this change took 125 minutes of runs and 135 minutes of CPU for the whole of `.ci/run`, and at 35adb48, with the same circuits and benches, 322 minutes of runs: the supply bench took 19.9 of its 20 minutes, startup 19.2 of 25 and whole 18.0 of 25. A CI run of the tree at 06b04cd, with the same benches, failed after 58 minutes. The noise bench alone at typical on the idle machine takes 32 s against 18 s among eight runs at 2b59d69. The cause is not traced. Eight runs at once slow each other down about twice more: the startup_signal ramp took 40 s a simulated microsecond among them at 35adb48 and 18 s alone. The benches were therefore shortened without a change to any limit, circuit or figure other than the supply row (`doc/failures/bench-time-out.md`): the supply bench went from 15.1 to 4.0 minutes alone at typical, the startup bench's ramp with no input runs at a 1 ns step, and the offsets bench leaves out the comparator's decision-time run.
+Each core of this machine now runs slower than in the earlier runs. At 2b59d69 the benches before this change took 125 minutes of runs and 135 minutes of CPU for the whole of `.ci/run`, and at 35adb48, with the same circuits and benches, 322 minutes of runs: the supply bench took 19.9 of its 20 minutes, startup 19.2 of 25 and whole 18.0 of 25. A CI run of the tree at 06b04cd, with the same benches, failed after 58 minutes. The noise bench alone at typical on the idle machine takes 32 s against 18 s among eight runs at 2b59d69. The cause is not traced. Eight runs at once slow each other down about twice more: the startup_signal ramp took 40 s a simulated microsecond among them at 35adb48 and 18 s alone. The benches were therefore shortened without a change to any limit, circuit or figure other than the supply row (`doc/failures/bench-time-out.md`): the supply bench went from 15.1 to 4.0 minutes alone at typical, the startup bench's ramp with no input runs at a 1 ns step, and the offsets and model benches leave out the comparator's decision-time run.
 
-The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take 64 of the 227 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
+The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 22 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two 22 us ramps take 84 of the 307 minutes, and their hold follows from the bias start signal's delay (19 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 

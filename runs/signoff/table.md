@@ -1,4 +1,4 @@
-# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit f76623b; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032, 53f62ec, 2b59d69 and 35adb48 gave the same values.csv except the supply row (94.05 uA), whose bench settings changed
+# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit d8328c4; the verdict was SIGNOFF PASS with every analog block simulated as a schematic with estimated wire loads, because the detector, bias and preamplifier wait for their layouts to be drawn again; the block configurations ended SIGNOFF OPEN on their layouts (signoff/pending); the runs at d757032, 53f62ec, 2b59d69, 35adb48 and f76623b gave the same values.csv except the supply row before f76623b (94.05 uA), whose bench settings changed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
