@@ -22,7 +22,7 @@ def thresholds(corner, frequency, taps):
 def main():
     corner = Corner()
     taps = tap_levels(corner, "taps")
-    # Two curves at a time, so that the bench keeps within a third of its limit.
+    # Two curves at a time, to shorten the bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {frequency: pool.submit(thresholds, corner, frequency, taps)
                 for frequency in FREQUENCIES}

@@ -78,7 +78,7 @@ def main():
     corner = Corner()
 
     # BLOCKS AT THIS CORNER
-    # The two staircases go two at a time, so that the bench keeps within a third of its limit.
+    # The two staircases go two at a time, to shorten the bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
         laws = [pool.submit(law, corner, waveform) for waveform in ("sine", "prbs7")]
         sine_chain, zero, sine_gain, sine_knee, sine_lines = laws[0].result()
