@@ -9,6 +9,7 @@ RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_high_po\
 CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+WRAPPER = re.compile(r"^sky130_fd_pr__res_high_po_(\d+)p(\d+)$", re.IGNORECASE)
 
 # Couplings under this (F) are taken to vss at both ends.
 SMALL = 1e-15
@@ -198,26 +199,130 @@ def lump_capacitors(lines):
     return result
 
 
-def reduce(lines):
+def generic_resistors(lines):
+    """Width-named res_high_po wrappers become the kit's generic device with that width.
+
+    The schematic uses the generic device, so a merged resistor then has the same
+    instance path inside it (rbody, rhead) for the benches' mismatch and noise probes.
+    """
+    result = []
+    for line in lines:
+        match = RES.match(line.strip())
+        wrapper = WRAPPER.match(match.group(5)) if match else None
+        if wrapper:
+            name, first, second, body, _, text = match.groups()
+            width = f"{int(wrapper.group(1))}.{wrapper.group(2)}"
+            line = f"{name} {first} {second} {body} sky130_fd_pr__res_high_po w={width} {text}"
+        result.append(line)
+    return result
+
+
+def drop_shorted(lines):
+    result = []
+    for line in lines:
+        match = RES.match(line.strip())
+        if match and len(set(match.group(2, 3, 4))) == 1:
+            continue
+        result.append(line)
+    return result
+
+
+def schematic_devices(lines):
+    """Devices of a schematic netlist as (name, kind, model, nets, values), in netlist order."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    devices = []
+    for line in joined:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        model = next((field for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise MeasurementError(f"schematic device without a kit model: {line}")
+        nets = fields[1:fields.index(model)]
+        kind = "mos" if "fet" in model.lower() else "res" if "res_" in model.lower() else "cap"
+        if len(nets) != {"mos": 4, "res": 3, "cap": 2}[kind]:
+            raise MeasurementError(f"schematic device with {len(nets)} nets: {line}")
+        values = {key.lower(): value for key, value in PARAMETER.findall(line)}
+        devices.append((fields[0], kind, model.lower(), nets, values))
+    return devices
+
+
+def signature(kind, model, nets, length):
+    if kind == "mos":
+        drain, gate, source, body = nets
+        return (model, gate, body, tuple(sorted((drain, source))), round(float(length), 3))
+    if kind == "res":
+        return (model, nets[2], tuple(sorted(nets[:2])))
+    return (model, tuple(nets))
+
+
+def schematic_names(lines, schematic):
+    """Each device takes the name of the schematic device with its model, length and nets.
+
+    The extracted nets carry the schematic's names, so after merging every schematic device
+    has one match (parallel copies, such as two resistors between the same nets, in order).
+    A device left over keeps Magic's name; a schematic device left without one fails.
+    """
+    free = defaultdict(list)
+    for name, kind, model, nets, values in schematic_devices(schematic):
+        length = values.get("l", "0") if kind == "mos" else None
+        try:
+            free[signature(kind, model, nets, length)].append(name)
+        except ValueError:
+            raise MeasurementError(f"schematic length is not a number: {name}") from None
+    result = []
+    for line in lines:
+        fields = line.split()
+        kind = None
+        if MOS.match(line.strip()):
+            kind, nets, model = "mos", fields[1:5], fields[5]
+        elif RES.match(line.strip()):
+            kind, nets, model = "res", fields[1:4], fields[4]
+        elif len(fields) > 3 and fields[0].upper().startswith("X") and "cap_mim" in fields[3].lower():
+            kind, nets, model = "cap", fields[1:3], fields[3]
+        if kind:
+            length = dict(PARAMETER.findall(line)).get("l", "0") if kind == "mos" else None
+            names = free.get(signature(kind, model.lower(), nets, length))
+            if names:
+                line = " ".join([names.pop(0)] + fields[1:])
+        result.append(line)
+    missing = sorted(name for names in free.values() for name in names)
+    if missing:
+        raise MeasurementError("schematic devices with no extracted match: " + " ".join(missing))
+    return result
+
+
+def reduce(lines, schematic=None):
     subckts = [line for line in lines if line.lower().startswith(".subckt")]
     if len(subckts) != 1:
         raise MeasurementError(f"{len(subckts)} subcircuits, one expected")
     if any(line.startswith("+") for line in lines):
         raise MeasurementError("continuation lines are not read")
     ports = set(subckts[0].split()[2:])
-    return lump_capacitors(merge_segments(merge_fingers(lines), ports))
+    lines = lump_capacitors(merge_segments(merge_fingers(generic_resistors(lines)), ports))
+    lines = drop_shorted(lines)
+    return lines if schematic is None else schematic_names(lines, schematic)
+
+
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        raise MeasurementError("usage: python -m quosam.reduce EXTRACTED.spice")
-    try:
-        with open(arguments[0]) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{arguments[0]}: {error.strerror}") from None
-    print(f"* {arguments[0]}, reduced by quosam.reduce")
-    for line in reduce(lines):
+    if len(arguments) != 2:
+        raise MeasurementError("usage: python -m quosam.reduce EXTRACTED.spice SCHEMATIC.spice")
+    lines = reduce(read_lines(arguments[0]), read_lines(arguments[1]))
+    print(f"* {arguments[0]}, reduced by quosam.reduce with the device names of {arguments[1]}")
+    for line in lines:
         print(line)
 
 

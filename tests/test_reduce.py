@@ -84,4 +84,57 @@ def test_garbled_input_fails(change):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        main([str(tmp_path / "none.spice")])
+        main([str(tmp_path / "none.spice"), str(SCHEMATIC)])
+
+
+SCHEMATIC = Path(__file__).parent / "cases" / "reduce_schematic.spice"
+
+
+def named(schematic=None):
+    text = (schematic or SCHEMATIC.read_text()).splitlines()
+    return reduce(CASE.read_text().splitlines(), text)
+
+
+def test_devices_take_their_schematic_names_by_nets_and_length():
+    lines = named()
+    assert values(device(lines, "XMa"))["w"] == 10
+    assert values(device(lines, "XMlong"))["w"] == 4
+    assert device(lines, "XCa")[:2] == ["y", "vss"]
+    assert not [line for line in lines if line.split()[0] in ("X0", "X2", "X4", "X7")]
+
+
+def test_width_named_resistor_becomes_the_generic_device():
+    fields = device(named(), "XRa")
+    assert fields[3] == "sky130_fd_pr__res_high_po"
+    assert values(fields)["w"] == pytest.approx(1.41)
+    assert values(fields)["l"] == pytest.approx(60)
+
+
+def test_parallel_copies_are_named_in_schematic_order():
+    text = CASE.read_text().replace("X7 y vss", "X8 s b vss sky130_fd_pr__res_high_po_1p41 l=60\nX7 y vss")
+    schematic = SCHEMATIC.read_text().replace("XCa", "XRb s b vss sky130_fd_pr__res_high_po W=1.41 L=60\nXCa")
+    lines = reduce(text.splitlines(), schematic.splitlines())
+    assert device(lines, "XRa")[:2] == ["b", "s"]
+    assert device(lines, "XRb")[:2] == ["s", "b"]
+
+
+def test_shorted_resistor_is_dropped():
+    text = CASE.read_text().replace("X7 y vss", "X9 vss vss vss sky130_fd_pr__res_high_po_1p41 l=5\nX7 y vss")
+    assert not [line for line in reduce(text.splitlines()) if line.startswith("X9 ")]
+
+
+@pytest.mark.parametrize("change", [
+    ("XMlong y a s", "XMlong y b s"),
+    ("L=1 W=4", "L=2 W=4"),
+    ("XCa y vss", "XCa vss y"),
+])
+def test_schematic_device_without_a_match_fails(change):
+    text = SCHEMATIC.read_text()
+    assert change[0] in text
+    with pytest.raises(MeasurementError):
+        named(text.replace(change[0], change[1], 1))
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        main([str(CASE), str(tmp_path / "none.spice")])
