@@ -3,20 +3,24 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 xbias vdd 0 vb ntail start quosam_bias
 
 * VB LOADS
-* Gate resistor, coupling MIM and both rectifier gates of the detector and of the replica, as kit devices.
+* Gate resistor, coupling MIM, both rectifier gates and the source MIM of the detector and of the replica, as kit devices.
 xrg g vb 0 sky130_fd_pr__res_high_po W=0.35 L=69.4
-xcc tap g sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
+xcc tap g sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1
 rtap tap 0 50
-xm1 vdd g s1 0 sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xm1 vdd g s1 0 sky130_fd_pr__nfet_01v8 L=0.5 W=112 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 xr2 0 s1 0 sky130_fd_pr__res_high_po W=1.41 L=433.0
+xcs s1 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 xm2 p1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr3 0 p1 0 sky130_fd_pr__res_high_po W=1.41 L=867.2
 xrgr gr vb 0 sky130_fd_pr__res_high_po W=0.35 L=69.4
-xccr 0 gr sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
-xm1r vdd gr s1r 0 sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xccr 0 gr sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1
+xm1r vdd gr s1r 0 sky130_fd_pr__nfet_01v8 L=0.5 W=224 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82
 xr2r 0 s1r 0 sky130_fd_pr__res_high_po W=1.41 L=433.0
-xm2r p1r gr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2r2 0 s1r 0 sky130_fd_pr__res_high_po W=1.41 L=433.0
+xcsr s1r 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
+xm2r p1r gr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xr3r 0 p1r 0 sky130_fd_pr__res_high_po W=1.41 L=867.2
+xr3r2 0 p1r 0 sky130_fd_pr__res_high_po W=1.41 L=867.2
 
 * NTAIL LOADS
 * Tails of both followers, both preamplifier halves and the ladder sink, as kit devices over their source resistors.
@@ -29,8 +33,8 @@ xpt vdd ntail tp 0 sky130_fd_pr__nfet_01v8 L=12 W=96 nf=8 ad=13.92 as=17.4 pd=98
 xpr 0 tp 0 sky130_fd_pr__res_high_po W=5 L=152.8
 xptn vdd ntail tn 0 sky130_fd_pr__nfet_01v8 L=12 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xprn 0 tn 0 sky130_fd_pr__res_high_po W=5 L=152.8
-xlt vdd ntail ls 0 sky130_fd_pr__nfet_01v8 L=12 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xlr 0 ls 0 sky130_fd_pr__res_high_po W=1.41 L=172.5
+xlt vdd ntail ls 0 sky130_fd_pr__nfet_01v8 L=12 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xlr 0 ls 0 sky130_fd_pr__res_high_po W=5 L=152.8
 cw_ntail ntail 0 40f
 
 .control
