@@ -187,11 +187,15 @@ proc draw {} {
     via2 $drop_sp -1.5
     via2 $drop_sn -3.5
 
-    # ring to vss
-    rect m1 27.25 [expr {$rows - 0.4}] 27.62 [expr {$rows + 0.4}]
-    via1 27.435 $rows
-    rect m2 27.2 [expr {$rows - 0.3}] 74.3 [expr {$rows + 0.3}]
-    via2 74.0 $rows
+    # ring to vss on both sides
+    foreach side {1 -1} {
+        rect m1 [expr {min(27.25 * $side, 27.62 * $side)}] [expr {$rows - 0.4}] \
+            [expr {max(27.25 * $side, 27.62 * $side)}] [expr {$rows + 0.4}]
+        via1 [expr {27.435 * $side}] $rows
+        rect m2 [expr {min(27.2 * $side, 74.3 * $side)}] [expr {$rows - 0.3}] \
+            [expr {max(27.2 * $side, 74.3 * $side)}] [expr {$rows + 0.3}]
+        via2 [expr {74.0 * $side}] $rows
+    }
 
     # TAILS
     # M3 (A) and M4 (B) form a cross quad over two rows.
@@ -289,28 +293,53 @@ proc draw {} {
         via2 $xv -85.75
     }
     rect m3 73.7 -86.2 74.3 [expr {$rows + 0.3}]
-    rect m3 -74.3 -86.2 -73.7 -15.0
+    rect m3 -74.3 -86.2 -73.7 [expr {$rows + 0.3}]
 
     # OUTPUT FILTERS
-    device filter_n res_high_po_0p35 -66.5 -2.3 l 9.1 guard 1
-    device filter_p res_high_po_0p35 66.5 -4.3 l 9.1 guard 1
-    device hold_n cap_mim_m3_1 -65.77 -16.0 w 8 l 8
-    device hold_p cap_mim_m3_1 67.23 -18.0 w 8 l 8
-    rect m1 -66.7 2.3 -66.3 4.2
-    via1 -66.5 3.2
-    rect m1 66.3 0.3 66.7 2.2
-    via1 66.5 1.2
-    foreach {xf top} {-66.5 -6.9 66.5 -8.9} {
-        rect m1 [expr {$xf - 0.2}] [expr {$top - 1.9}] [expr {$xf + 0.2}] $top
-        via1 $xf [expr {$top - 0.4}]
-        rect m2 [expr {$xf - 0.2}] [expr {$top - 1.7}] [expr {$xf + 0.2}] [expr {$top - 0.1}]
-        via2 $xf [expr {$top - 1.4}]
-        rect m3 [expr {$xf - 0.3}] [expr {$top - 3.0}] [expr {$xf + 0.3}] [expr {$top - 1.1}]
-        via3 $xf [expr {$top - 2.7}]
-        rect m4 [expr {$xf - 0.4}] [expr {$top - 6.0}] [expr {$xf + 0.4}] [expr {$top - 2.3}]
+    # R6 and C1 sit right of the loads, R7 and C2 mirror them on the left.
+    set filter_x 66.5
+    set filter_y 7.0
+    set hold_x 45.07
+    set hold_y 28.0
+    device filter_p res_high_po_0p35 $filter_x $filter_y l 9.1 guard 1
+    device filter_n res_high_po_0p35 -$filter_x $filter_y l 9.1 guard 1
+    device hold_p cap_mim_m3_1 $hold_x $hold_y w 30 l 30
+    device hold_n cap_mim_m3_1 -$hold_x $hold_y w 30 l 30
+
+    # The generator puts the bottom plate's contact on the right edge, so C1 is flipped to
+    # keep that contact toward the loads and its top plate toward R6.
+    select cell hold_p
+    sideways
+    select clear
+
+    # lower heads to op and on
+    rect m1 [expr {$filter_x - 0.2}] [expr {$filter_y - 6.5}] [expr {$filter_x + 0.2}] [expr {$filter_y - 4.6}]
+    via1 $filter_x 1.2
+    rect m1 [expr {-$filter_x - 0.2}] [expr {$filter_y - 6.5}] [expr {-$filter_x + 0.2}] 3.5
+    via1 -$filter_x 3.2
+
+    # upper heads to the top plates
+    foreach side {1 -1} {
+        set xf [expr {$filter_x * $side}]
+        rect m1 [expr {$xf - 0.2}] [expr {$filter_y + 4.6}] [expr {$xf + 0.2}] [expr {$filter_y + 6.5}]
+        via1 $xf [expr {$filter_y + 5.0}]
+        rect m2 [expr {$xf - 0.2}] [expr {$filter_y + 4.7}] [expr {$xf + 0.2}] [expr {$filter_y + 7.5}]
+        via2 $xf [expr {$filter_y + 7.2}]
+        rect m3 [expr {$xf - 0.3}] [expr {$filter_y + 6.9}] [expr {$xf + 0.3}] [expr {$filter_y + 9.0}]
+        via3 $xf [expr {$filter_y + 8.6}]
+        set plate [expr {($hold_x + 15.0) * $side}]
+        rect m4 [expr {min($plate, $xf) - 0.4}] [expr {$filter_y + 8.0}] \
+            [expr {max($plate, $xf) + 0.4}] [expr {$filter_y + 9.2}]
     }
-    rect m3 -74.3 -17.0 -70.5 -15.0
-    rect m3 72.0 -19.0 74.3 -17.0
+
+    # bottom plates to the vss straps
+    foreach side {1 -1} {
+        set xb [expr {($hold_x - 14.85) * $side}]
+        rect m2 [expr {$xb - 0.3}] [expr {$rows - 1.4}] [expr {$xb + 0.3}] [expr {$rows + 1.4}]
+        foreach dy {-1.0 0 1.0} {
+            via2 $xb [expr {$rows + $dy}]
+        }
+    }
 
     # PORTS
     port_label vdd metal3 -62.0 55.5 -60.0 57.0 1
@@ -318,8 +347,8 @@ proc draw {} {
     port_label inp metal2 -60.0 10.2 -58.0 11.0 3
     port_label inn metal2 -2.0 8.6 2.0 9.4 4
     port_label ntail metal3 -53.0 -22.0 -52.4 -20.0 5
-    port_label pre_p metal3 66.2 -11.9 66.8 -10.0 6
-    port_label pre_n metal3 -66.8 -9.9 -66.2 -8.0 7
+    port_label pre_p metal4 62.0 15.0 64.0 16.2 6
+    port_label pre_n metal4 -64.0 15.0 -62.0 16.2 7
 }
 
 # BUILD
