@@ -36,7 +36,7 @@ Cc was 32 um square in the first drawing, which gave 252 fF of input capacitance
 - The input pair is four isolated p-well pockets, A B B A, in one deep n-well, each pocket ten fingers of W = 10 um between two dummy fingers on its source.
 - R1 and R2 alternate in one array of 1.41 um strips, mirrored about the centre, with R3's eight segments in the middle and a dummy strip at each end.
 - The tails are a cross quad over two rows, and R4 and R5 alternate A B B A A B B A between dummies.
-- The output low-pass R6 and C1, R7 and C2 sit at the two outer edges beside their outputs.
+- R6 and R7 sit at the two outer edges. C1 and C2, 30 um square, fill the upper corners beside the load array, mirrored about the centre, with their bottom plates on the vss straps from the load rings.
 
 Each segment of a split res_high_po carries its own contact heads in the kit's model, so a drawn resistor simulates 2.5 to 3.5 % above the single device of the schematic. Ratios hold, so the preamplifier's gain moves by -0.15 %, but its output common mode falls by about 9 mV at typical.
 
