@@ -173,6 +173,7 @@ lassign [chain r4 1p41 108.25 [wide_columns 36 39] m2] r4_upper
 lassign [chain r5 0p35 83.0 [narrow_columns 0 5] m2] r5_upper
 lassign [chain r6 0p35 86.33 [narrow_columns 7 12] m2] r6_upper
 lassign [chain r7 0p35 39.95 [narrow_columns 14 15] m2] r7_upper
+lassign [chain r10 0p35 107.5 [narrow_columns 17 36] m2] r10_upper
 
 # dummies beside R2 and R3
 foreach i {9 34} {
@@ -225,21 +226,25 @@ foreach {name k} {m3 0 m4 10 m2 0} {
 strap m4 {2 4 6 8} 146.5
 
 # TAIL AND START-UP NMOS
-mos m7 nfet_01v8 122 168 5 0.5 24
+mos m7 nfet_01v8 122 168 4 0.5 28
 mos m13 nfet_01v8 145 166 12 12 1
 mos m8 nfet_01v8 112 147 4 1 1
 mos m9 nfet_01v8 117 147 4 1 1
 mos m10 nfet_01v8 122 147 4 1 1
 mos m15 nfet_01v8_lvt 128 147 1 1 1
-mos m16 nfet_01v8 134 147 2 0.5 1
+mos m16 nfet_01v8 132.5 147 2 0.5 1
+mos m27 nfet_01v8 136.5 147 1 0.5 1
 mos m18 nfet_01v8_lvt 140 147 1 1 1
 mos m19 nfet_01v8 146 147 2 0.5 1
-foreach name {m7 m13 m8 m9 m10 m15 m16 m18 m19} {
+mos m22 nfet_01v8 151 147 1 0.5 1
+mos m23 nfet_01v8 155 147 1 0.5 1
+mos m25 nfet_01v8 161.5 147 0.42 4 1
+foreach name {m7 m13 m8 m9 m10 m15 m16 m27 m18 m19 m22 m23 m25} {
     gate_bar $name 0 [expr {[lindex $dev($name) 4] - 1}]
 }
-for {set k 1} {$k < 24} {incr k 2} {to_gate m7 $k}
+for {set k 1} {$k < 28} {incr k 2} {to_gate m7 $k}
 set evens {}
-for {set k 0} {$k <= 24} {incr k 2} {lappend evens $k}
+for {set k 0} {$k <= 28} {incr k 2} {lappend evens $k}
 strap m7 $evens 166.5
 foreach name {m13 m8 m9} {to_gate $name 1}
 
@@ -250,6 +255,12 @@ mos m56 pfet_01v8_lvt 40 200 2 4 10
 mos m1112 pfet_01v8_lvt 80 200 2 2 10
 mos m14 pfet_01v8 108.5 200 0.42 20 1
 mos m17 pfet_01v8 132.355 200 0.42 20 1
+mos m26 pfet_01v8_lvt 147.5 200 0.42 4 1
+mos m20 pfet_01v8 153.5 200 0.42 1 1
+mos m21 pfet_01v8 157.5 200 0.42 1 1
+mos m24 pfet_01v8 163.5 200 0.42 4 1
+# The start PMOS sit closer than the n-well spacing, so one well covers them.
+rect nwell 143.0 198.695 166.48 201.305
 foreach name {m56 m1112} {
     gate_bar $name 1 8
     dummy_gate $name 0 0
@@ -261,10 +272,10 @@ foreach name {m56 m1112} {
     via1 [strip $name 0] [guard_y $name]
     vwire m2 [strip $name 0] 200.55 [guard_y $name] 0.3
 }
-foreach name {m1 m14 m17} {gate_bar $name 0 0}
+foreach name {m1 m14 m17 m26 m20 m21 m24} {gate_bar $name 0 0}
 # The unused upper gate pad of the short M1 is below the minimum m1 area on its own.
 rect m1 5.78 202.205 6.22 202.435
-foreach name {m1 m14 m17} {
+foreach name {m1 m14 m17 m26 m24} {
     set x [strip $name 0]
     set y [expr {$name eq "m1" ? 201.4 : 200.0}]
     via1 $x $y
@@ -274,13 +285,15 @@ foreach name {m1 m14 m17} {
 
 # FILTER CAPACITORS
 # C1 is wider than the generator's dialog allows, so its cell is made without the dialog check.
-device c1 cap_mim_m3_1 127 100 w 32 l 32
-device c2 cap_mim_m3_1 155 100 w 16 l 16
+# It lies over the narrow resistors and R10, with its bottom plate on vss between them and vb.
+device c1 cap_mim_m3_1 118.5 82 w 70 l 70
+device c2 cap_mim_m3_1 165.5 100 w 16 l 16
+device c3 cap_mim_m3_1 165.5 74 w 16 l 16
 
 # SUPPLY RAILS
-hwire m1 $vss_y 3 150 0.5
-hwire m1 $vdd_y 3 150 1.0
-foreach name {m1 m56 m1112 m14 m17} {
+hwire m1 $vss_y 3 173.5 0.5
+hwire m1 $vdd_y 3 167 1.0
+foreach name {m1 m56 m1112 m14 m17 m26 m20 m21 m24} {
     set x [strip $name 0]
     rect m1 [expr {$x - 0.3}] [guard_y $name] [expr {$x + 0.3}] $vdd_y
 }
@@ -293,17 +306,20 @@ foreach x [list [wide_column 32] [wide_column 36] [narrow_column 7] [narrow_colu
 set x [wide_column 11]
 vwire m3 $x $r3_upper $vss_y
 stack $x $vss_y
-vwire m3 112.5 116 $vss_y
-stack 112.5 $vss_y
-vwire m3 148.5 108 $vss_y
-stack 148.5 $vss_y
+
+# capacitor bottom plates
+vwire m3 150 116 $vss_y
+stack 150 $vss_y
+vwire m3 173 107 $vss_y
+stack 173 $vss_y
+vwire m3 173 81 93
 
 set bus_y 143.3
 vwire m3 106 $vss_y 181
 stack 106 $vss_y
 via2 106 $bus_y
-hwire m2 $bus_y 106 146.8
-foreach {name x} {m8 111 m9 118 m10 123 m15 128.9 m16 134.6 m18 141 m19 146.6} {
+hwire m2 $bus_y 106 163.645
+foreach {name x} {m8 111 m9 118 m10 123 m15 128.9 m16 133.1 m27 137.1 m18 141 m19 146.6} {
     via1 $x [guard_y $name]
     vwire m2 $x $bus_y [guard_y $name] 0.3
 }
@@ -312,17 +328,23 @@ foreach {name y} {m9 145.5 m15 146.9 m18 146.9} {
     via1 $x $y
     vwire m2 $x $bus_y $y 0.3
 }
-via2 106 164.715
-hwire m2 164.715 106 112.5
-via1 112.5 164.715
-via2 106 159.215
-hwire m2 159.215 106 139.5
-via1 139.5 159.215
+foreach {name k} {m22 0 m23 1 m25 0} {
+    set x [strip $name $k]
+    via1 $x [guard_y $name]
+    via1 $x 146.9
+    vwire m2 $x $bus_y 146.9 0.3
+}
+via2 106 [guard_y m7]
+hwire m2 [guard_y m7] 106 112.5
+via1 112.5 [guard_y m7]
+via2 106 [guard_y m13]
+hwire m2 [guard_y m13] 106 139.5
+via1 139.5 [guard_y m13]
 
 set vss_track 181
 via2 106 $vss_track
-hwire m2 $vss_track 105 127
-foreach name {m14 m17} x {105 127} {
+hwire m2 $vss_track 105 124
+foreach name {m14 m17} x {105 124} {
     stack $x [gate_y $name]
     vwire m3 $x [gate_y $name] $vss_track
     via2 $x $vss_track
@@ -336,10 +358,10 @@ stack 64.5 $vdd_y
 vwire m3 [narrow_column 5] $r5_upper $vdd_y
 via2 [narrow_column 5] $r5_upper
 stack [narrow_column 5] $vdd_y
-foreach name {m16 m19} {
+foreach {name y} {m16 147.5 m19 147.0} {
     set x [strip $name 1]
-    stack $x 147.0
-    vwire m3 $x 147.0 $vdd_y
+    stack $x $y
+    vwire m3 $x $y $vdd_y
     stack $x $vdd_y
 }
 
@@ -375,11 +397,13 @@ set track(s1) 125.0
 set track(na) 126.5
 set track(nb) 128.0
 set track(nt) 129.5
+set track(run) 178.0
+set track(nst) 182.0
 set track(nsb) 183.0
 set track(ntail) 184.0
 set track(pb) 185.0
 set track(pd) 186.0
-set track(vb) 187.0
+set track(vbd) 187.0
 
 # terminal to track
 proc feed {x0 y0 net x1} {
@@ -427,7 +451,9 @@ to_track pb [strip m10 1] 148
 set x [finger m1112 7]
 stack $x [gate_y m1112]
 to_track pb $x [gate_y m1112]
-hwire m2 $track(pb) $x [strip m10 1]
+stack [finger m26 0] [gate_y m26]
+to_track pb [finger m26 0] [gate_y m26]
+hwire m2 $track(pb) $x [finger m26 0]
 
 # PD
 set x [finger m4 6]
@@ -437,20 +463,37 @@ stack [finger m56 7] [gate_y m56]
 to_track pd [finger m56 7] [gate_y m56]
 hwire m2 $track(pd) [finger m56 7] $x
 
-# VB
-set x [finger m15 0]
-stack $x [gate_y m15]
-to_track vb $x [gate_y m15]
+# VBD
+# The tap on the gate bar of M7 keeps the via clear of the drain pads beside it.
+set x [expr {[strip m7 23] + 0.47}]
 stack $x [gate_y m7]
-stack [strip m16 0] 147.0
-to_track vb [strip m16 0] 147.0
+to_track vbd $x [gate_y m7]
+set x [narrow_column 17]
+via2 $x $r10_upper
+to_track vbd $x $r10_upper
+stack [strip m27 1] 147.1
+to_track vbd [strip m27 1] 147.1
 stack [finger m1 0] [gate_y m1]
-to_track vb [finger m1 0] [gate_y m1]
+to_track vbd [finger m1 0] [gate_y m1]
 via2 [strip m56 5] 199.55
-to_track vb [strip m56 5] 199.55
-rect m4 140.3 115 140.7 $track(vb)
-m4_to_m2 140.5 $track(vb)
-hwire m2 $track(vb) [finger m1 0] 140.5
+to_track vbd [strip m56 5] 199.55
+hwire m2 $track(vbd) [finger m1 0] [strip m27 1]
+
+# VB
+# vb stays below the row, from R10 and C1 up one m4 riser to M16 and M27, clear of the start nets.
+set vb_x 134.5
+set vb_y 146.8
+set x [narrow_column 36]
+m4_to_m2 $x $r10_upper
+hwire m4 $r10_upper $x $vb_x 0.4
+rect m4 [expr {$vb_x - 0.2}] 116 [expr {$vb_x + 0.2}] $vb_y
+m4_to_m2 $vb_x $vb_y
+via1 [strip m16 0] $vb_y
+via1 [strip m27 0] $vb_y
+hwire m2 $vb_y [strip m16 0] [strip m27 0]
+via1 [finger m15 0] [gate_y m15]
+vwire m2 [strip m16 0] $vb_y [gate_y m15] 0.3
+hwire m2 [gate_y m15] [finger m15 0] [strip m16 0]
 
 # NTAIL
 set x [finger m18 0]
@@ -461,30 +504,86 @@ stack [strip m19 0] 147.0
 to_track ntail [strip m19 0] 147.0
 via2 [strip m1112 5] 199.55
 to_track ntail [strip m1112 5] 199.55
-rect m4 156.3 107 156.7 $track(ntail)
-m4_to_m2 156.5 $track(ntail)
-hwire m2 $track(ntail) [strip m1112 5] 156.5
+rect m4 167.8 99 168.2 $track(ntail)
+m4_to_m2 168 $track(ntail)
+hwire m2 $track(ntail) [strip m1112 5] 168
 
-# NSB AND NST
-# Each start-up drain leaves its strip on m2, because the strip cannot pass the gate pads beside it.
-foreach {low high stub} {m15 m16 130.5 m18 m19 142.5} {
-    via1 [strip $low 1] 147.0
-    hwire m2 147.0 [strip $low 1] $stub
-    via1 [finger $high 0] [gate_y $high]
-    hwire m2 [gate_y $high] $stub [finger $high 0]
-    via2 $stub 147.0
-    via2 $stub [gate_y $high]
-}
-vwire m3 130.5 147.0 $track(nsb)
-via2 130.5 $track(nsb)
+# NSB
+set x [strip m15 1]
+stack $x 146.8
+to_track nsb $x 146.8
+via1 [finger m16 0] [gate_y m16]
+hwire m2 148.4 $x [finger m16 0]
+via2 $x 148.4
 stack [strip m14 1] 200
 to_track nsb [strip m14 1] 200
-hwire m2 $track(nsb) [strip m14 1] 130.5
-vwire m3 142.5 147.0 200
-stack 142.5 200
+stack [finger m22 0] [gate_y m22]
+to_track nsb [finger m22 0] [gate_y m22]
+stack [finger m20 0] [gate_y m20]
+to_track nsb [finger m20 0] [gate_y m20]
+hwire m2 $track(nsb) [strip m14 1] [finger m20 0]
+
+# NST
+# The drain of M18 leaves its strip on m2, because the strip cannot pass the gate pads beside it.
+set stub 142.5
+via1 [strip m18 1] 147.0
+hwire m2 147.0 [strip m18 1] $stub
+via1 [finger m19 0] [gate_y m19]
+hwire m2 [gate_y m19] $stub [finger m19 0]
+via2 $stub 147.0
+via2 $stub [gate_y m19]
+vwire m3 $stub 147.0 200
+stack $stub 200
+via2 $stub $track(nst)
+# M21 and M23 share one riser, reached on m2 from the gate of M21.
+set x [finger m23 0]
+stack $x [gate_y m23]
+vwire m3 $x [gate_y m23] [gate_y m21]
+via2 $x [gate_y m21]
+via1 [finger m21 0] [gate_y m21]
+hwire m2 [gate_y m21] $x [finger m21 0]
+via2 $x $track(nst)
+hwire m2 $track(nst) $stub $x
+
+# NC AND NR
+hwire m1 200 [strip m26 1] [strip m20 0] 0.23
+hwire m1 200 [strip m20 1] [strip m21 0] 0.23
+
+# RUN
+set run_x 153
+via1 [strip m22 1] 146.7
+via1 [strip m23 0] 146.7
+hwire m2 146.7 [strip m22 1] [strip m23 0]
+m4_to_m2 $run_x 146.7
+to_track run $run_x 146.7
+rect m4 155.5 74 158 74.4
+rect m4 155.5 74 155.9 120.2
+rect m4 [expr {$run_x - 0.2}] 119.8 155.9 120.2
+rect m4 [expr {$run_x - 0.2}] 119.8 [expr {$run_x + 0.2}] 146.7
+set x 160.5
+stack $x [gate_y m25]
+to_track run $x [gate_y m25]
+stack [strip m21 1] 200
+to_track run [strip m21 1] 200
+stack [finger m24 0] [gate_y m24]
+to_track run [finger m24 0] [gate_y m24]
+hwire m2 $track(run) $run_x [finger m24 0]
+
+# START
+set start_y 151.0
+via1 [finger m27 0] [gate_y m27]
+vwire m2 [finger m27 0] [gate_y m27] $start_y 0.3
+via1 [strip m25 1] 147.0
+vwire m2 [strip m25 1] 147.0 $start_y 0.3
+set x [strip m24 1]
+stack $x 200
+vwire m3 $x $start_y 200
+via2 $x $start_y
+hwire m2 $start_y [finger m27 0] $x
 
 # PORTS
-foreach {name layer x y index} [list vdd m1 4 $vdd_y 1 vss m1 4 $vss_y 2 vb m2 8 $track(vb) 3 ntail m2 82 $track(ntail) 4] {
+foreach {name layer x y index} [list vdd m1 4 $vdd_y 1 vss m1 4 $vss_y 2 vb m2 133.5 $vb_y 3 \
+        ntail m2 82 $track(ntail) 4 start m2 158 $start_y 5] {
     box_at $x $y 0.1
     label $name c $layer
     port make $index
