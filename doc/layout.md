@@ -25,9 +25,10 @@ Cc was 32 um square in the first drawing, which gave 252 fF of input capacitance
 ![quosam_bias](layout_quosam_bias.png)
 
 - R2 and R3, the level branch and its copy, are interleaved segment by segment, 12 each, with a shorted dummy at each end. R1, R4, R5, R6 and R7 sit beside them in the same array.
+- R10, the 2.15 Mohm filter of vb, is 20 segments of 107.5 um in series to the right of R7. C1 on vb (70 um square) lies over R5 to R7 and R10, with its bottom plate on vss, and C2 on ntail and C3 on run are stacked beside it.
 - M2, M3 and M4 have their bodies on y, s4 and s4m, three isolated p-wells in one deep n-well. M3 and M4 are side by side and mirrored above R2 and R3, with a dummy finger at each end.
-- The PMOS mirrors M5/M6 and M11/M12 are each one common-centroid row, A A B B B B A A, with a dummy at each end.
-- C1 on vb (32 um square) and C2 on ntail sit beside the resistor array.
+- The PMOS mirrors M5/M6 and M11/M12 are each one common-centroid row, A A B B B B A A, with a dummy at each end. The start-signal PMOS (M26, M20, M21, M24) share that row's n-well, and its NMOS (M22, M23, M25) end the NMOS row.
+- M27 sits in the NMOS row at the top of the vb riser, so that the start line runs above the row and vb below it. vb's wiring is about 47 um from R10 to C1's plate and the gates of M15 and M16.
 
 ## Preamplifier
 
