@@ -10,7 +10,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all netlist layout reduced layout-png test signoff check bench whole records dr2 design crossings flow sweeps datasheet-plots clean
 
-all: netlist logic layout $(VENV)/bin/python
+all: netlist logic layout reduced $(VENV)/bin/python
 
 include mk/logic.mk
 

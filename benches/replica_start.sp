@@ -10,10 +10,7 @@ xbias vdd 0 vb ntail start quosam_bias
 xdet vdd 0 tap vb ntail start det_out rep_out quosam_det
 xpre vdd 0 det_out rep_out ntail pre_p pre_n quosam_preamp
 xlad vdd 0 range_l ntail rep_out p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 quosam_ladder
-cw_vb vb 0 15f
 cw_ntail ntail 0 40f
-cw_det det_out 0 10f
-cw_rep rep_out 0 10f
 cw_prep pre_p 0 40f
 cw_pren pre_n 0 40f
 

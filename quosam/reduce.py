@@ -11,6 +11,10 @@ PARAMETER = re.compile(r"(\w+)=(\S+)")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 WRAPPER = re.compile(r"^sky130_fd_pr__res_high_po_(\d+)p(\d+)$", re.IGNORECASE)
 
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
 # Couplings under this (F) are taken to vss at both ends.
 SMALL = 1e-15
 
@@ -21,18 +25,23 @@ def parameters(text, line, required):
         if key not in values:
             raise MeasurementError(f"device without {key}: {line}")
     try:
-        return {key: float(value) for key, value in values.items()}
+        return {key: number(value) for key, value in values.items()}
     except ValueError:
         raise MeasurementError(f"device parameter is not a number: {line}") from None
 
 
+def number(text):
+    """A SPICE number with its scale suffix (Magic writes large perimeters as 3.3k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
 def farads(text, line):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
     try:
-        if text[-1].lower() in scale:
-            return float(text[:-1]) * scale[text[-1].lower()]
-        return float(text)
-    except (ValueError, IndexError):
+        return number(text)
+    except ValueError:
         raise MeasurementError(f"capacitor value is not a number: {line}") from None
 
 

@@ -17,12 +17,8 @@ xcmp5 vdd vss clk pre_p pre_n refp5 refn5 therm5 quosam_cmp
 xcmp6 vdd vss clk pre_p pre_n refp6 refn6 therm6 quosam_cmp
 
 * WIRE LOADS
-* Estimates from the floorplan, on every net while the blocks are simulated as schematics.
-cw_tap tap vss 20f
-cw_vb vb vss 15f
+* Estimates from the floorplan on nets that reach an undrawn block. Nets between drawn blocks and the tap carry none.
 cw_ntail ntail vss 40f
-cw_det det_out vss 10f
-cw_rep rep_out vss 10f
 cw_prep pre_p vss 40f
 cw_pren pre_n vss 40f
 cw_rp0 refp0 vss 10f

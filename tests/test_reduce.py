@@ -72,6 +72,7 @@ def test_capacitors_move_lump_and_sum():
     ("w=5 l=0.5\nX1", "l=0.5\nX1"),
     ("res_high_po_1p41 l=10", "res_high_po_1p41 length=10"),
     ("C3 a y 1e-15", "C3 a y one"),
+    ("ps=10 w=5", "ps=10x w=5"),
     (".ends cell", ".ends cell\n.subckt other a\n.ends other"),
     ("X7 y vss", "X7 y\n+ vss"),
 ])
@@ -138,3 +139,10 @@ def test_schematic_device_without_a_match_fails(change):
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(MeasurementError):
         main([str(CASE), str(tmp_path / "none.spice")])
+
+
+def test_scale_suffixes_are_read():
+    text = CASE.read_text().replace("ps=10 w=5", "ps=0.01k w=5").replace("C2 a y 5e-15", "C2 a y 5f")
+    lines = reduce(text.splitlines())
+    assert values(device(lines, "X0"))["ps"] == pytest.approx(14)
+    assert capacitors(lines)[("a", "y")] == pytest.approx(6e-15)

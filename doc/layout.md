@@ -8,17 +8,17 @@ Each drawn block has its own configuration in `signoff/` (kind analog) with DRC 
 
 ![quosam_det](layout_quosam_det.png)
 
-The detector sits on the left half and the replica mirrors it on the right, so that every matched pair shares one axis.
+The detector sits on the left half and the replica mirrors it on the right, so that every matched pair shares one axis. The replica's first stage is twice the detector's, so its pairs are interleaved 1 to 2 with both centroids on the axis.
 
-- M1, the rectifier, is one row of four 12-finger groups, B A A B, with the detector's groups inside to keep g short. Each group has a dummy finger at both ends. Its gates share one poly comb with one contact, and the substrate tap is a bar below the row, both to keep g light.
-- M2 is one diffusion between the two coupling capacitors, drains p1 / A B B A / p1, with a dummy at each end.
-- M3, M4 and M5 are interleaved A B B A, M4 as A A B B B B A A between vdd dummies. M3, M5 and M6 have their bodies on their sources, so they sit in three rows of isolated p-well pockets (d1, s4, fs and their twins) inside one deep n-well, pockets interleaved A B B A with dummy fingers at both ends of each.
-- M7, the follower sinks, is D A B B A D with whole dummy devices at the ends.
-- Cc and Rg of both halves sit above the M1 row, mirrored about the axis. The tap is Cc's top plate on met4, so the bottom plate's parasitic (about 15 fF) lands on g.
-- Rs, RL1, RL2, Rs2 and the sink resistors are mirrored banks of straight segments, and the output filters, which differ, sit outermost. The collecting MIMs on s1 and d1 sit over the banks with their bottom plates on vss.
-- M3's p-well junction to the deep n-well puts about 150 fF from d1 to vdd. The MIM on d1 is therefore 7 um square, down from 11, so that d1 keeps the schematic's speed (`failures/d1-pocket.md`).
+- C1 and C1r (27.4 um) sit at the top with R1 and R1r beside them, and C2 and C2r (45 um) take the two top corners. The tap is C1's top plate on met4, so the bottom plate's parasitic lands on g. C1r's top plate reaches vss past the end of the M1 row.
+- M2 and M2r are one diffusion between the coupling capacitors, fingers gr gr g g gr gr between dummies.
+- M1 and M1r are one row of six 14-finger groups, B B A A B B, with the detector's groups inside to keep g short and a dummy finger at both ends of every group. Each group's gates share one poly comb, and the substrate tap is a bar below the row.
+- M4 and M4r are pairs of fingers sharing a drain, A B A A A B A, between vdd dummies.
+- M3, M5 and M6 have their bodies on their sources, so they sit in six rows of isolated p-well pockets inside one deep n-well, each pocket with a dummy finger at both ends. M3 and M3r are B A B twice, M5 and M5r A B A twice, and M6 and M6r a cross quad.
+- M7, the follower sinks, is D A B B A D with whole dummy devices at the ends, and M8r ends that row.
+- The resistor banks lie below, with Rs, RL1 and their replica copies in one array mirrored about the axis (R3r, R2r, half of R3, R2, half of R3, R2r2, R3r2). RL2, Rs2, the sinks and the output filters sit outward on each side. R4 and R5 (3.525 um wide) come from the 2.85 um generator with its width limits moved. C3, C4 and the replica's filter MIMs sit over the banks.
 
-Cc was 32 um square in the first drawing, which gave 252 fF of input capacitance at slow_cold against the 250 fF row. About 31 fF came from the layout, two thirds of it Cc's bottom plate on g. Cc is now 28 um square in the schematic and the layout. The gate keeps 0.88 of the tap's amplitude instead of 0.92, which moves every threshold up by about 0.26 dB (`failures/cin-plate.md`).
+Magic reports the met4 top plate of each MIM over its met3 bottom plate as a coupling beside the MIM device, 66 fF from tap to g on C1, and the MIMs on rep_out and on the preamplifier's outputs carry the same term. The tap has 2.7 fF to vss and g 22 fF. M3's p-well junctions to the deep n-well put 170 fF from d1 to vdd and 306 fF from d1r to vdd, because M3r has twice the pockets. C3 and C3r stay at 7 um square (`failures/d1-pocket.md`).
 
 ## Bias
 
@@ -43,10 +43,11 @@ Each segment of a split res_high_po carries its own contact heads in the kit's m
 
 ## Simulating the drawn blocks
 
-Magic extracts every finger as a transistor and every resistor segment as a res_high_po, so the three drawn blocks hold 331 transistors against 37 in their schematics, and a transient of the chain runs about 11 times slower. The block configurations simulate Magic's netlist as it is. The whole-circuit configuration and the records simulate `build/reduced/CELL.spice`, which `make` writes from Magic's netlist with `quosam/reduce.py`:
+Magic extracts every finger as a transistor and every resistor segment as a res_high_po, so the three drawn blocks hold 444 transistors against 46 in their schematics. On the earlier drawing a transient of the chain ran about 11 times slower on Magic's netlists than on the schematics. The block configurations simulate Magic's netlist as it is. The whole-circuit configuration and the records simulate `build/reduced/CELL.spice`, which `make` writes from Magic's netlist with `quosam/reduce.py`:
 
-- fingers that share model, length, gate, body and diffusion nets become one device with the summed width, junction areas and perimeters, and nf the number of fingers. Dummies with all four terminals on one net are dropped;
+- fingers that share model, length, gate, body and diffusion nets become one device with the summed width, junction areas and perimeters, and nf the number of fingers. Dummies with all their terminals on one net are dropped. Dummy fingers whose gate and diffusions share a net but whose body is another stay, and add their junctions to that net;
 - segments of one res_high_po in series become one device of the summed length. The inner contact heads are then left out, as in the schematic, which makes a split resistor about 2 % lower than drawn. The ratios that set the gains hold;
-- couplings under 1 fF go to vss at both ends, and parallel capacitors are summed. Every net keeps its capacitance.
+- couplings under 1 fF go to vss at both ends, and parallel capacitors are summed. Every net keeps its capacitance;
+- each device takes the name of the schematic device with the same model, length and nets, and res_high_po segments drawn by the width-named generators become the generic device with that width. The benches' probes (mismatch groups, per-device noise, branch currents) then reach the drawn blocks by their schematic names, and the step fails when a schematic device is left without a match.
 
-signoff checks that each reduced netlist matches its schematic. At typical and 40 mV, a 0.4 us run of the levels deck gave a chain output of 16.14 mV with Magic's netlists and 16.06 mV with the reduced ones, about 0.02 dB at the threshold, in 1.9 s instead of 17.2 s (runs not kept). The input capacitance reads 1.6 fF higher with the reduced netlists, because grounded couplings count at both ends.
+signoff checks that each reduced netlist matches its schematic. On the earlier drawing, at typical and 40 mV, a 0.4 us run of the levels deck gave a chain output of 16.14 mV with Magic's netlists and 16.06 mV with the reduced ones, about 0.02 dB at the threshold, in 1.9 s instead of 17.2 s (runs not kept). The input capacitance reads 1.6 fF higher with the reduced netlists, because grounded couplings count at both ends.
