@@ -7,4 +7,4 @@ Once the bias and detector gained the start port, `make all` stopped in its redu
 The reduced extracted netlists were built by default, though no configuration simulates them while the drawn blocks are resized as schematics.
 
 ## Fix
-The reduced netlists are left out of `all`, with their target kept for the redraw. The block configurations list their LVS and extraction in `signoff/pending` until then.
+The reduced netlists were left out of `all`, with their target kept, and the block configurations listed their LVS and extraction in `signoff/pending` until the three layouts were drawn again from the current schematics. They are back in `all` now.
