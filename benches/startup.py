@@ -7,8 +7,9 @@ from quosam.whole import START, code_window, run_whole, show, wrong_reads
 CODE = 3
 SUPPLY_STEP = 0.05
 # The bias holds the filters of vb and of the replica bypassed until its start signal falls,
-# 19 us after the ramp at slow_cold, so the hold runs past that.
-HOLD = 22.0e-6
+# about 21 us after the ramp at slow_cold, so the hold runs past that. run_whole fails when
+# the signal falls less than 1 us before the hold ends.
+HOLD = 25.0e-6
 AFTER = 2.0e-6
 SETTLE = 2.0e-6
 

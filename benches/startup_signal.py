@@ -6,9 +6,10 @@ from quosam.whole import START, check_los, code_window, run_whole, show, wrong_r
 
 CODE = 3
 # The bias holds the filters of vb and of the replica bypassed until its start signal falls,
-# 19 us after the ramp at slow_cold, so the hold runs past that. Over a hold this long the
+# about 21 us after the ramp at slow_cold, so the hold runs past that. run_whole fails when
+# the signal falls less than 1 us before the hold ends. Over a hold this long the
 # logic runs as RTL through d_cosim, because its cell netlist would triple the run time.
-HOLD = 22.0e-6
+HOLD = 25.0e-6
 
 
 def main():

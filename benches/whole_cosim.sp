@@ -50,7 +50,7 @@ cl3 los 0 5f
 
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(los) v(vdd)
+save v(code0) v(code1) v(code2) v(los) v(vdd) v(xquosam.xfront.start)
 tran $&step $&stop 0
 .include measures.inc
 .endc

@@ -1,5 +1,6 @@
 import math
 
+from .bench import emit
 from .checks import MeasurementError, finite, positive
 from .spice import read_figures
 from .stimulus import envelope, range_steps, sample_measures
@@ -7,6 +8,7 @@ from .chain import chain_staircase, tap_levels
 from .thresholds import crossing
 
 START = 0.525e-6
+START_NODE = "xquosam.xfront.start"
 LOS_SAMPLES = 8
 WINDOW_SEARCH = [45.0 * 10 ** (step / 20) for step in range(10)]
 OUTPUTS = [("c0", "v(code0)"), ("c1", "v(code1)"), ("c2", "v(code2)"), ("l", "v(los)"),
@@ -38,7 +40,9 @@ def run_whole(corner, plan, name, deck, frequency=200e6, step="250p", ramp_suppl
     """Codes and flags of the whole circuit through a plan of (level mV, range, code, hold)
     segments from START, read after every falling clock edge.
 
-    supply_step is (time, volts) of a step on the supply with a 1 ns edge."""
+    supply_step is (time, volts) of a step on the supply with a 1 ns edge. After a supply ramp
+    the bias's start signal must fall at least 1 us before the first segment ends, so that the
+    segment's last reads come after the filters of vb and of the replica are released."""
     levels = [segment[0] for segment in plan]
     holds = [segment[3] for segment in plan]
     stop = START + sum(holds)
@@ -47,8 +51,11 @@ def run_whole(corner, plan, name, deck, frequency=200e6, step="250p", ramp_suppl
     ranges += [(edge, segment[1]) for edge, segment in zip(edges[1:], plan[1:])]
     release = 1.2e-6 if ramp_supply else 150e-9
     reads = read_times(stop)
+    measures = sample_measures(OUTPUTS, reads)
+    if ramp_supply:
+        measures += f"\nmeas tran start_fall when v({START_NODE})={corner.vdd / 2:.6g} fall=last"
     data = {"stimulus.inc": envelope(levels, holds, start=START) + "\n" + range_steps(ranges),
-            "measures.inc": sample_measures(OUTPUTS, reads)}
+            "measures.inc": measures}
     parameters = {"frequency": f"{frequency:.6g}", "release": f"{release:.6g}", "step": step,
                   "stop": f"{stop:.6g}"}
     if ramp_supply:
@@ -58,6 +65,12 @@ def run_whole(corner, plan, name, deck, frequency=200e6, step="250p", ramp_suppl
         parameters["supply_step"] = f"{supply_step[1]:.6g}"
     log = corner.run_deck(name, deck, parameters, data)
     names = [f"{kind}_{index}" for index in range(len(reads)) for kind, _ in OUTPUTS]
+    if ramp_supply:
+        fall = read_figures(log, ["start_fall"])["start_fall"]
+        emit(f"{name}_start_fall_us", fall * 1e6)
+        if fall > edges[0] + holds[0] - 1.0e-6:
+            raise MeasurementError(f"the start signal falls at {fall * 1e6:.2f} us, "
+                                   f"less than 1 us before the hold ends")
     return edges, decode(read_figures(log, names), reads), release
 
 

@@ -1,7 +1,8 @@
 import pytest
 
 from quosam import MeasurementError
-from quosam.whole import check_codes, check_los, decode, read_times, window_middle, wrong_reads
+from quosam.whole import (START, check_codes, check_los, decode, read_times, run_whole, window_middle,
+                          wrong_reads)
 
 from benches.settle import settling
 
@@ -153,3 +154,42 @@ def test_settling_counts_to_the_first_read_of_the_last_run():
 
 def test_settling_never_reached():
     assert settling(READS, [0] * 12, 0.525e-6, 1.2e-6, 4) is None
+
+
+# START SIGNAL AFTER A RAMP
+
+class RampCorner:
+    """Stands in for a corner: answers a run with every read at code 0 and the given start line."""
+
+    vdd = 1.62
+
+    def __init__(self, start_line):
+        self.start_line = start_line
+        self.measures = None
+
+    def run_deck(self, name, deck, parameters, data):
+        self.measures = data["measures.inc"]
+        reads = read_times(float(parameters["stop"]))
+        figures = figures_for([0] * len(reads), [1] * len(reads), supply=self.vdd)
+        lines = [f"{key} = {value:g}" for key, value in figures.items()]
+        return "\n".join(lines + ([self.start_line] if self.start_line else []))
+
+
+def test_start_fall_is_measured_at_half_the_supply_and_printed(capsys):
+    corner = RampCorner(f"start_fall = {START + 1.5e-6:g}")
+    run_whole(corner, [(0.0, "H", 0, 3.0e-6)], "ramp", "whole_cosim.sp", ramp_supply=True)
+    assert "when v(xquosam.xfront.start)=0.81 fall=last" in corner.measures
+    assert "ramp_start_fall_us = 2.025" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("start_line", [f"start_fall = {START + 2.5e-6:g}", "", "start_fall = late"])
+def test_start_fall_late_missing_or_garbled_fails(start_line):
+    with pytest.raises(MeasurementError):
+        run_whole(RampCorner(start_line), [(0.0, "H", 0, 3.0e-6)], "ramp", "whole_cosim.sp",
+                  ramp_supply=True)
+
+
+def test_no_start_fall_is_asked_without_a_ramp():
+    corner = RampCorner("")
+    run_whole(corner, [(0.0, "H", 0, 1.0e-6)], "codes", "whole_cosim.sp")
+    assert "start_fall" not in corner.measures
