@@ -315,7 +315,7 @@ proc build {} {
     set busnets {vdd vss s1 s1r d1 d1r p1 p1r p2 p2r r3mid p3 p3r d2 d2r s4 s4r fs fsr sk skr det_out rep_out}
     set ybus -146.0
     set ym1 0.0
-    set ym2 5.24                        ;# between the two Cc plates, above the first row
+    set ym2 6.24                        ;# between the two Cc plates, above the first row
     set ym4 -18.0
     set ym7 -133.0
     set ccside 27.4
@@ -381,19 +381,20 @@ proc build {} {
     meet d1r [expr {$ym1 + 0.3}]
 
     # FIRST-STAGE PMOS
-    # Between the plates of Cc, so that its gates reach them directly, as
-    # gr gr g g gr gr between two dummies. Its drains go down past the first
-    # row over the dummy strips.
+    # One diffusion between the plates of Cc, so that its gates reach them
+    # directly, with 4 um fingers as p1-dummy g gr gr vdd-dummy. The drain of
+    # M2's single finger can share no strip with M2r, so the dummy on that end
+    # is tied to p1 and the two centroids lie 0.96 um apart. The drains go
+    # down past the first row over the dummy strips.
     set tracks [dict create p1 [expr {$ym2 - 0.6}] vdd $ym2 p1r [expr {$ym2 + 0.6}] \
-        g [expr {$ym2 + 2.4}] gr [expr {$ym2 + 3.0}]]
-    mosgroup pfet_01v8_lvt 2 0.35 0 $ym2 {vdd vdd p1r vdd p1 vdd p1r vdd vdd} \
-        {vdd gr gr g g gr gr vdd} $tracks vdd 1 botc 0
-    hwire metal2 -3.3 3.3 $ym2 0.26
-    hwire metal2 -1.3 0.2 [dict get $tracks p1] 0.26
-    hwire metal2 -1.44 1.44 [dict get $tracks p1r] 0.26
-    hwire metal2 -5.15 0.16 [dict get $tracks g] 0.26
+        g [expr {$ym2 + 3.4}] gr [expr {$ym2 + 4.0}]]
+    mosgroup pfet_01v8_lvt 4 0.35 0 $ym2 {p1 p1 vdd p1r vdd vdd} {p1 g gr gr vdd} $tracks vdd 1 botc 0
+    hwire metal2 -2.5 2.5 $ym2 0.26
+    hwire metal2 -1.76 -0.8 [dict get $tracks p1] 0.26
+    hwire metal2 0.16 1.2 [dict get $tracks p1r] 0.26
+    hwire metal2 -5.15 -0.48 [dict get $tracks g] 0.26
     via 2 -4.9 [dict get $tracks g]
-    hwire metal2 -1.44 4.7 [dict get $tracks gr] 0.26
+    hwire metal2 0.16 4.7 [dict get $tracks gr] 0.26
     via 2 4.45 [dict get $tracks gr]
     hwire metal3 4.45 4.9 [dict get $tracks gr] 0.5
     foreach net {p1 p1r} sign {-1 1} y {-11.4 -10.8} {
