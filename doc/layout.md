@@ -11,7 +11,7 @@ Each drawn block has its own configuration in `signoff/` (kind analog) with DRC 
 The detector sits on the left half and the replica mirrors it on the right, so that every matched pair shares one axis. The replica's first stage is twice the detector's, so its pairs are interleaved 1 to 2 with both centroids on the axis.
 
 - C1 and C1r (27.4 um) sit at the top with R1 and R1r beside them, and C2 and C2r (45 um) take the two top corners. The tap is C1's top plate on met4, so the bottom plate's parasitic lands on g. C1r's top plate reaches vss past the end of the M1 row.
-- M2 and M2r are one diffusion between the coupling capacitors, fingers gr gr g g gr gr between dummies.
+- M2 and M2r lie in one diffusion between the coupling capacitors, a dummy on p1, M2, the two fingers of M2r sharing their drain, and a dummy on vdd, all 4 um wide like M2's copy in the bias. M2's single drain can share no strip with M2r, so their centroids are 0.96 um apart.
 - M1 and M1r are one row of six 14-finger groups, B B A A B B, with the detector's groups inside to keep g short and a dummy finger at both ends of every group. Each group's gates share one poly comb, and the substrate tap is a bar below the row.
 - M4 and M4r are pairs of fingers sharing a drain, A B A A A B A, between vdd dummies.
 - M3, M5 and M6 have their bodies on their sources, so they sit in six rows of isolated p-well pockets inside one deep n-well, each pocket with a dummy finger at both ends. M3 and M3r are B A B twice, M5 and M5r A B A twice, and M6 and M6r a cross quad.
