@@ -47,8 +47,19 @@ proc m4_to_m2 {x y} {
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
+# The generators draw whatever they are given, out of range or misspelt, so every request goes
+# through the kit's own check first and any value it would change stops the build.
 proc device {name model x y args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    set generator sky130_fd_pr__$model
+    set defaults [sky130::${generator}_defaults]
+    set checked [sky130::${generator}_check [dict merge $defaults $args]]
+    foreach {key value} $args {
+        if {![dict exists $defaults $key]} {error "$generator has no parameter $key ($name)"}
+        if {[dict get $checked $key] != $value} {
+            error "$generator would draw $key [dict get $checked $key] instead of $value ($name)"
+        }
+    }
+    set cell [magic::gencell_makecell sky130::$generator {*}$args]
     box 0 0 0 0
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
     identify $name
@@ -70,6 +81,13 @@ proc mos {name model x y w l nf} {
 proc strip {name k} {
     lassign $::dev($name) x y w l nf
     grid [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# index lists
+proc every {from to {step 2}} {
+    set found {}
+    for {set k $from} {$k <= $to} {incr k $step} {lappend found $k}
+    return $found
 }
 
 proc finger {name f} {grid [expr {([strip $name $f] + [strip $name [expr {$f + 1}]]) / 2.0}]}
@@ -193,33 +211,42 @@ box 4um 136um 102um 178um
 sky130::deep_nwell_draw
 rect nwell 52 136 54 153
 rect nwell 4 151 102 153
-# The upper right of the well would otherwise hang a large junction on y.
-rect nwell 52 151 102 178
+
+# M2 spans both lower pockets, centred on the axis between M3 and M4. The n-well is filled in
+# up to 0.87 um from its guard ring, because a larger pocket would hang more junction on y.
+set m2_x 53.0
+set m2_y 160.0
+set reach [expr {9 * 4.29 + 1.65}]
+rect nwell 4 153 [expr {$m2_x - $reach}] 178
+rect nwell [expr {$m2_x + $reach}] 153 102 178
+rect nwell 4 [expr {$m2_y + 7.0}] 102 178
 
 # Each row has one dummy finger at either end, gate tied to the outer source strip.
 mos m3 nfet_01v8_lvt 28.9 144 10 4 10
 mos m4 nfet_01v8_lvt 77.1 144 10 4 10
-mos m2 nfet_01v8_lvt 28.9 165 20 4 10
+mos m2 nfet_01v8_lvt $m2_x $m2_y 10 4 18
+set source_y(m3) 141.5
+set source_y(m4) 141.5
+set source_y(m2) [expr {$m2_y - 3.0}]
 foreach name {m2 m3 m4} {
-    gate_bar $name 1 8
+    set nf [lindex $dev($name) 4]
+    gate_bar $name 1 [expr {$nf - 2}]
     dummy_gate $name 0 0
-    dummy_gate $name 9 10
+    dummy_gate $name [expr {$nf - 1}] $nf
 }
 
 # diodes M2 and M3
-foreach k {2 4 6 8} {
-    to_gate m2 $k
-    to_gate m3 $k
+foreach name {m2 m3} {
+    foreach k [every 2 [expr {[lindex $dev($name) 4] - 2}]] {to_gate $name $k}
 }
 
 # sources and bodies tied
-strap m3 {0 1 3 5 7 9 10} 141.5
-strap m4 {0 1 3 5 7 9 10} 141.5
-strap m2 {0 1 3 5 7 9 10} 160
 foreach {name k} {m3 0 m4 10 m2 0} {
+    set nf [lindex $dev($name) 4]
+    strap $name [list 0 {*}[every 1 [expr {$nf - 1}]] $nf] $source_y($name)
     set x [strip $name $k]
     via1 $x [guard_y $name]
-    vwire m2 $x [guard_y $name] [expr {$name eq "m2" ? 160 : 141.5}] 0.3
+    vwire m2 $x [guard_y $name] $source_y($name) 0.3
 }
 
 # M4 drain
@@ -249,10 +276,12 @@ strap m7 $evens 166.5
 foreach name {m13 m8 m9} {to_gate $name 1}
 
 # MIRRORS AND START-UP PMOS
-# M5/M6 and M11/M12 share one row each, as A A B B B B A A between two dummies.
+# M5/M6 share one row as D A B D, and M11/M12 another as D B A A B D with A for M11.
+# Each row shares one source strip between its devices, so the end dummies sit on the drains
+# next to them (pd and vbd, ntail). M12 takes the ends because ntail is heavily loaded and pb is not.
 mos m1 pfet_01v8_lvt 6 200 4 0.35 1
-mos m56 pfet_01v8_lvt 40 200 2 4 10
-mos m1112 pfet_01v8_lvt 80 200 2 2 10
+mos m56 pfet_01v8_lvt 40 197 8 4 4
+mos m1112 pfet_01v8_lvt 80 199 4 2 6
 mos m14 pfet_01v8 108.5 200 0.42 20 1
 mos m17 pfet_01v8 132.355 200 0.42 20 1
 mos m26 pfet_01v8_lvt 147.5 200 0.42 4 1
@@ -261,16 +290,18 @@ mos m21 pfet_01v8 157.5 200 0.42 1 1
 mos m24 pfet_01v8 163.5 200 0.42 4 1
 # The start PMOS sit closer than the n-well spacing, so one well covers them.
 rect nwell 143.0 198.695 166.48 201.305
-foreach name {m56 m1112} {
-    gate_bar $name 1 8
+foreach {name diodes drains sources} {m56 1 {3 4} 2 m1112 3 {0 1 5 6} {2 4}} {
+    set nf [lindex $dev($name) 4]
+    gate_bar $name 1 [expr {$nf - 2}]
     dummy_gate $name 0 0
-    dummy_gate $name 9 10
-    to_gate $name 2
-    to_gate $name 8
-    strap $name {0 1 3 5 7 9 10} 200.55
-    strap $name {4 6} 199.55
-    via1 [strip $name 0] [guard_y $name]
-    vwire m2 [strip $name 0] 200.55 [guard_y $name] 0.3
+    dummy_gate $name [expr {$nf - 1}] $nf
+    foreach k $diodes {to_gate $name $k}
+    strap $name $drains [expr {[end_y $name] + 0.8}]
+    foreach k $sources {
+        via1 [strip $name $k] 200.3
+        via1 [strip $name $k] [guard_y $name]
+        vwire m2 [strip $name $k] 200.3 [guard_y $name] 0.3
+    }
 }
 foreach name {m1 m14 m17 m26 m20 m21 m24} {gate_bar $name 0 0}
 # The unused upper gate pad of the short M1 is below the minimum m1 area on its own.
@@ -284,9 +315,9 @@ foreach name {m1 m14 m17 m26 m24} {
 }
 
 # FILTER CAPACITORS
-# C1 is wider than the generator's dialog allows, so its cell is made without the dialog check.
+# C1 is wider than the generator's dialog allows, so its limits are raised for this cell.
 # It lies over the narrow resistors and R10, with its bottom plate on vss between them and vb.
-device c1 cap_mim_m3_1 118.5 82 w 70 l 70
+device c1 cap_mim_m3_1 118.5 82 w 70 l 70 wmax 70 lmax 70
 device c2 cap_mim_m3_1 165.5 100 w 16 l 16
 device c3 cap_mim_m3_1 165.5 74 w 16 l 16
 
@@ -372,10 +403,13 @@ vwire m3 $x $r1_upper 200.5
 via2 $x 200.5
 hwire m2 200.5 $x [strip m1 1]
 via1 [strip m1 1] 200.5
+# The riser lands beside the dummy gate of M2 and reaches the gate bar on m2.
 set x [wide_column 7]
 via2 $x $r1_upper
 vwire m3 $x $r1_upper [gate_y m2]
-stack $x [gate_y m2]
+via2 $x [gate_y m2]
+hwire m2 [gate_y m2] $x [finger m2 1]
+via1 [finger m2 1] [gate_y m2]
 
 # Y, S4 AND S4M
 set x [wide_column 10]
@@ -389,8 +423,8 @@ set x [finger m3 6]
 stack $x [gate_y m3]
 hwire m2 [gate_y m3] $x [finger m4 1]
 via1 [finger m4 1] [gate_y m4]
-vwire m3 $x [gate_y m3] 160
-via2 $x 160
+vwire m3 $x [gate_y m3] $source_y(m2)
+via2 $x $source_y(m2)
 
 # CHANNEL TRACKS
 set track(s1) 125.0
@@ -448,7 +482,7 @@ stack [strip m13 0] 164
 # PB
 stack [strip m10 1] 148
 to_track pb [strip m10 1] 148
-set x [finger m1112 7]
+set x [finger m1112 3]
 stack $x [gate_y m1112]
 to_track pb $x [gate_y m1112]
 stack [finger m26 0] [gate_y m26]
@@ -459,9 +493,9 @@ hwire m2 $track(pb) $x [finger m26 0]
 set x [finger m4 6]
 via2 $x 146.5
 to_track pd $x 146.5
-stack [finger m56 7] [gate_y m56]
-to_track pd [finger m56 7] [gate_y m56]
-hwire m2 $track(pd) [finger m56 7] $x
+stack [finger m56 1] [gate_y m56]
+to_track pd [finger m56 1] [gate_y m56]
+hwire m2 $track(pd) [finger m56 1] $x
 
 # VBD
 # The tap on the gate bar of M7 keeps the via clear of the drain pads beside it.
@@ -475,8 +509,9 @@ stack [strip m27 1] 147.1
 to_track vbd [strip m27 1] 147.1
 stack [finger m1 0] [gate_y m1]
 to_track vbd [finger m1 0] [gate_y m1]
-via2 [strip m56 5] 199.55
-to_track vbd [strip m56 5] 199.55
+set y [expr {[end_y m56] + 0.8}]
+via2 [strip m56 3] $y
+to_track vbd [strip m56 3] $y
 hwire m2 $track(vbd) [finger m1 0] [strip m27 1]
 
 # VB
@@ -502,11 +537,12 @@ to_track ntail $x [gate_y m18]
 stack $x [gate_y m13]
 stack [strip m19 0] 147.0
 to_track ntail [strip m19 0] 147.0
-via2 [strip m1112 5] 199.55
-to_track ntail [strip m1112 5] 199.55
+set y [expr {[end_y m1112] + 0.8}]
+via2 [strip m1112 1] $y
+to_track ntail [strip m1112 1] $y
 rect m4 167.8 99 168.2 $track(ntail)
 m4_to_m2 168 $track(ntail)
-hwire m2 $track(ntail) [strip m1112 5] 168
+hwire m2 $track(ntail) [strip m1112 1] 168
 
 # NSB
 set x [strip m15 1]
