@@ -26,8 +26,8 @@ Magic reports the met4 top plate of each MIM over its met3 bottom plate as a cou
 
 - R2 and R3, the level branch and its copy, are interleaved segment by segment, 12 each, with a shorted dummy at each end. R1, R4, R5, R6 and R7 sit beside them in the same array.
 - R10, the 2.15 Mohm filter of vb, is 20 segments of 107.5 um in series to the right of R7. C1 on vb (70 um square) lies over R5 to R7 and R10, with its bottom plate on vss, and C2 on ntail and C3 on run are stacked beside it.
-- M2, M3 and M4 have their bodies on y, s4 and s4m, three isolated p-wells in one deep n-well. M3 and M4 are side by side and mirrored above R2 and R3, with a dummy finger at each end.
-- The PMOS mirrors M5/M6 and M11/M12 are each one common-centroid row, A A B B B B A A, with a dummy at each end. The start-signal PMOS (M26, M20, M21, M24) share that row's n-well, and its NMOS (M22, M23, M25) end the NMOS row.
+- M2, M3 and M4 have their bodies on y, s4 and s4m, three isolated p-wells in one deep n-well. M3 and M4 are side by side and mirrored above R2 and R3, with a dummy finger at each end. M2 is one row of 16 fingers of 10 um, the finger of the detector's M3 that it copies, between dummies and centred over M3 and M4.
+- The PMOS mirrors keep the schematic's finger widths. M5/M6 is D A B D with one 8 um finger each, and M11/M12 is D B A A B D with 4 um fingers, M11 in the middle so that the dummies sit on ntail rather than pb. The start-signal PMOS (M26, M20, M21, M24) share that row's n-well, and its NMOS (M22, M23, M25) end the NMOS row.
 - M27 sits in the NMOS row at the top of the vb riser, so that the start line runs above the row and vb below it. vb's wiring is about 47 um from R10 to C1's plate and the gates of M15 and M16.
 
 ## Preamplifier
@@ -43,7 +43,7 @@ Each segment of a split res_high_po carries its own contact heads in the kit's m
 
 ## Simulating the drawn blocks
 
-Magic extracts every finger as a transistor and every resistor segment as a res_high_po, so the three drawn blocks hold 444 transistors against 46 in their schematics. On the earlier drawing a transient of the chain ran about 11 times slower on Magic's netlists than on the schematics. The block configurations simulate Magic's netlist as it is. The whole-circuit configuration and the records simulate `build/reduced/CELL.spice`, which `make` writes from Magic's netlist with `quosam/reduce.py`:
+Magic extracts every finger as a transistor and every resistor segment as a res_high_po, so the three drawn blocks hold 439 transistors against 46 in their schematics. On the earlier drawing a transient of the chain ran about 11 times slower on Magic's netlists than on the schematics. The block configurations simulate Magic's netlist as it is. The whole-circuit configuration and the records simulate `build/reduced/CELL.spice`, which `make` writes from Magic's netlist with `quosam/reduce.py`:
 
 - fingers that share model, length, gate, body and diffusion nets become one device with the summed width, junction areas and perimeters, and nf the number of fingers. Dummies with all their terminals on one net are dropped. Dummy fingers whose gate and diffusions share a net but whose body is another stay, and add their junctions to that net;
 - segments of one res_high_po in series become one device of the summed length. The inner contact heads are then left out, as in the schematic, which makes a split resistor about 2 % lower than drawn. The ratios that set the gains hold;
