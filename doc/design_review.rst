@@ -7,14 +7,14 @@ showed, the fix taken into the design, and the test or run that covers it. C-1 t
 a second reading of the plan. Where the cover is not built or not met yet, the row says so and
 the item stands in ``signoff/pending``.
 
-Figures are at the typical corner unless the row names another. The detector, bias and
-preamplifier were resized for the code-1 sigma and noise rows after their layouts were drawn,
-so the sign-off run simulates every analog block as a schematic with estimated wire loads
-until the layouts are drawn again. The rows DR-1 to DR-16 and C-1 to C-4 quote figures of the
-earlier extracted core where they say so. A figure from the model says so. A row's figure that
+Figures are at the typical corner unless the row names another. The sign-off run simulates
+the detector, bias and preamplifier from their extracted layouts, and the ladder and
+comparators as schematics with estimated wire loads. The rows DR-1 to DR-16 and C-1 to C-4
+quote figures of the earlier extracted core, before the resizing for the code-1 sigma and
+noise rows, where they say so. A figure from the model says so. A row's figure that
 names no run comes from the sign-off run whose table is kept in ``runs/signoff/table.md``.
 DR-17 to DR-28 come from a review of the built circuit, DR-29 from the model bench's printout,
-DR-30 from a CI run that failed.
+DR-30 from a CI run that failed, DR-31 from the replica_start record on the redrawn core.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ DR-30 from a CI run that failed.
      - high
      - DR-18's changes bring the detector's offset over its output at code 1 from 0.18 to
        0.11.
-     - Row code1_h_sigma at 27 and 85 C: 0.61 and 0.62 dB on the schematic.
+     - Row code1_h_sigma at 27 and 85 C: 0.72 and 0.72 dB on the extracted core.
    * - DR-24
      - Every threshold sat 0.29 dB high at typical.
      - low
@@ -275,3 +275,9 @@ DR-30 from a CI run that failed.
        input at a 1 ns step, offsets and model without the decision-time run
        (``failures/bench-time-out.md``).
      - CPU table in the README; clean-clone run.
+   * - DR-31
+     - Drawn with 2 um fingers, the bias mirror delayed the start signal to 24.8 us at
+       slow_cold, after the 22 us start-up hold.
+     - high
+     - The schematic's finger widths. The hold is 25 us and checked against the fall.
+     - Rows startup_hold and startup_signal.
