@@ -24,41 +24,40 @@ The tap is AC-coupled into two cascaded CMOS inverters biased at the edge of tur
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Input | sine from 200 MHz to 1.25 GHz, or 1.25 Gb/s PRBS7, up to 400 mV peak; the thresholds hold for the sine |
-| Code 1 with 1.25 Gb/s PRBS7 | range H 28.8, 23.7 and 32.0 mV peak, range L 58.4, 48.7 and 64.9 mV peak (typical, slow_cold, fast_hot), against 39.9, 32.9 and 44.3 and 79.5, 66.7 and 88.7 mV with a 1 GHz sine: where the chain crosses pairs 0 and 3, schematic, model bench of the clean-clone sign-off run at 35adb48 |
+| Code 1 with 1.25 Gb/s PRBS7 | range H 28.7, 23.4 and 32.0 mV peak, range L 61.2, 51.2 and 67.9 mV peak (typical, slow_cold, fast_hot), against 40.3, 33.4 and 44.9 and 83.0, 69.7 and 92.2 mV with a 1 GHz sine: the model, with its laws from block runs of the extracted core, model bench of the clean-clone sign-off run at 2499b32 |
 | Corners held | typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low) |
 
-The code needs up to about 20 us after the supply ramp (19 us at slow_cold, 12 us at typical, schematic): the bias charges the tail gates and the coupling capacitors, and its start signal keeps the filters of vb and of the replica bypassed until both have settled.
+The code needs up to about 22 us after the supply ramp (21.3 us at slow_cold, 13.3 us at typical, 9.4 us at fast_hot, extracted core): the bias charges the tail gates and the coupling capacitors, and its start signal keeps the filters of vb and of the replica bypassed until both have settled.
 
 ## Results
 
-The detector, bias and preamplifier have since been resized on the schematic for the code-1 sigma and noise rows, and their layouts wait to be drawn again. The README's results give this round's figures, from the schematic. The table below is of the earlier extracted core and is brought to the redrawn core with the layouts.
-
-Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. The threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. Every figure is from the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9) unless it names another run.
+Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. The threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. Every figure is from the clean-clone sign-off run at commit 2499b32 (its table is `runs/signoff/table.md`) unless it names another run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Range H code-1 threshold | 40.0 mV within 2.5 dB | +0.29 dB | 1.33 dB | 1.36 dB | E |
-| Range L code-1 threshold | 79.8 mV within 2.5 dB | +0.29 dB | 1.20 dB | 1.31 dB | E |
-| Worst of seven thresholds, range H and L | 1 dB | 0.31 and 0.35 dB | - | - | E |
+| Range H code-1 threshold | 40.0 mV within 2.5 dB | 0.08 dB | 1.56 dB | 0.99 dB | E |
+| Range L code-1 threshold | 79.8 mV within 2.5 dB | 0.09 dB | 1.41 dB | 1.01 dB | E |
+| Worst of seven thresholds, range H and L | 1 dB | 0.12 and 0.15 dB | - | - | E |
 | Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1 | 0 | 0 | 0 | 0 | E |
-| Sigma of the range H code-1 threshold, 30 samples at 27 and 85 C | 1 dB | 1.22 and 1.23 dB, not met | - | - | E |
-| Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.59 mV, not met | 0.42 mV, not met | 0.78 mV, not met | E |
-| Code settling, code 0 to 4 and back at 200 MHz | 1 us | 0.795 us | 0.995 us | 0.695 us | E |
-| Input capacitance at 1 GHz | 250 fF | 237 fF | 243 fF | 233 fF | E |
-| Supply current, 10 MHz clock, worst of no input and 400 mV | 100 uA | 92.5 uA | - | - | E |
+| Sigma of the range H code-1 threshold, 30 samples at 27 and 85 C | 1 dB | 0.72 and 0.72 dB | - | - | E |
+| Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | E |
+| Code settling, code 0 to 4 and back at 200 MHz | 1 us | 0.695 us | 0.895 us | 0.695 us | E |
+| Input capacitance at 1 GHz | 250 fF | 236 fF | 241 fF | 232 fF | E |
+| Supply current, 10 MHz clock, worst of no input and 400 mV | 100 uA | 94.1 uA | - | - | E |
 | Wrong codes at each nominal window middle | 0 | 0 | - | - | E |
 | Order, missing codes and flag errors, sine and PRBS7 | 0 | 0 | 0 | 0 | E |
-| Range L code-7 threshold, 200 MHz sine | 380 mV | 326.7 mV | 296.7 mV | 354.6 mV | E |
-| Threshold spread, 200 MHz to 1.25 GHz (stretch) | 0.5 dB | 0.06 dB | - | - | E |
-| Model against transistors, both code-1 thresholds | 0.5 dB | 0.21 dB | 0.23 dB | 0.19 dB | M and E |
-| Model's code-1 thresholds, range H and L | 30.0 to 53.3 and 59.9 to 106.4 mV | 41.2 and 84.6 mV | 34.2 and 71.6 mV | 46.8 and 94.9 mV | M |
+| Range L code-7 threshold, 200 MHz sine | 380 mV | 320.6 mV | 292.6 mV | 344.6 mV | E |
+| Code 0 and flag asserted after a supply ramp and after a +50 mV step, no input | 0 | 0 | 0 | 0 | E |
+| Flags and code 3 after a supply ramp with a code-3 level | 0 | 0 | 0 | 0 | E |
+| Threshold spread, 200 MHz to 1.25 GHz (stretch) | 0.5 dB | 0.05 dB | - | - | E |
+| Input-referred noise (stretch) | 0.25 mV rms | 0.30 mV, not met | 0.24 mV | 0.38 mV, not met | E |
+| Model against transistors, both code-1 thresholds | 0.5 dB | 0.26 dB | 0.26 dB | 0.22 dB | M and E |
+| Model's code-1 thresholds, range H and L | 30.0 to 53.3 and 59.9 to 106.4 mV | 40.3 and 83.0 mV | 33.4 and 69.7 mV | 44.9 and 92.2 mV | M |
 | Model sweeps: falling, skipped or unreached codes | 0 | 0 | 0 | 0 | M |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | - | - | RTL |
 | Routed logic: violations, setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 39.86 ns, 0.23 ns | - | - | L |
 
-The sigma and noise rows are not met after three recorded attempts each (`runs/attempts/`). The detector and replica alone give 0.73 dB of sigma, set by the rectifier's area, which the input-capacitance row bounds. The noise needs about four times the detector's and followers' current, beyond the supply row.
-
-Each drawn block also passes DRC, LVS and its own row in its own configuration: input capacitance of the detector alone 236, 241 and 232 fF, bias start-up 5.0, 5.2 and 4.9 us, preamplifier gain 2.19, 2.34 and 2.15 (typical, slow_cold, fast_hot, Magic's netlists).
+Each drawn block also passes DRC, LVS and its own row in its own configuration: input capacitance of the detector alone 235, 239 and 232 fF, bias start-up 6.2, 7.4 and 6.0 us, preamplifier gain 2.20, 2.42 and 2.15 (typical, slow_cold, fast_hot, Magic's netlists).
 
 ## Curves
 
@@ -80,8 +79,8 @@ The drawn blocks are in `layout_quosam_det.png`, `layout_quosam_bias.png` and `l
 
 ## Supply current and input capacitance
 
-The circuit draws 92.5 uA at typical with a 10 MHz clock, the worse of no input and 400 mV (87.9 uA without input). The seven comparators take about 29 uA, the preamplifier 19 uA and the ladder 9 uA, which runs at one preamplifier half's current so that its centre follows the preamplifier's common mode. The tap sees 237 fF at 1 GHz at typical, with the coupling capacitor at 28 um square so that its bottom plate keeps the row at slow_cold (`failures/cin-plate.md`).
+The circuit draws 94.1 uA at typical with a 10 MHz clock, the worse of no input and 400 mV (93.1 uA without input). The seven comparators take about 24 uA, the preamplifier 19 uA and the ladder 9 uA, which runs at one preamplifier half's current so that its centre follows the preamplifier's common mode (`runs/design/block_currents_typical.txt`). The tap sees 236 fF at 1 GHz at typical. Most of it is the coupling capacitor in series with the rectifier's gate, and the layout adds the top plate's overlap of its bottom plate, which Magic reports beside the MIM device (`layout.md`).
 
 ## Later work: trim toward a 10 mV first threshold
 
-A first threshold at 10 mV puts the detector 12 dB lower on its square law, so the chain output at code 1 falls by 24 dB, to about 1.3 mV. The untrimmed sigma is already 1.2 dB at 40 mV, and at 10 mV the same offsets would move the threshold by several dB. An on-chip trim needs a current DAC on the replica's level (or on the ladder's pair 0) with a range of a few millivolts at the chain output and steps well under the noise, about 50 uV. A calibration at power-up, with the tap muted and comparator 1 toggling, would set it. The noise row would then bind: at 10 mV the square law's slope is four times smaller than at 40 mV, so the same chain noise refers to four times more input noise, and the noise is already over its row at 40 mV.
+A first threshold at 10 mV puts the detector 12 dB lower on its square law, so the chain output at code 1 falls by 24 dB, to about 1.4 mV. The untrimmed sigma is 0.72 dB at 40 mV, and at 10 mV the same offsets would move the threshold by several dB. An on-chip trim needs a current DAC on the replica's level (or on the ladder's pair 0) with a range of a few millivolts at the chain output and steps well under the noise, about 50 uV. A calibration at power-up, with the tap muted and comparator 1 toggling, would set it. The noise row would then bind: at 10 mV the square law's slope is four times smaller than at 40 mV, so the same chain noise refers to four times more input noise, and at 40 mV the noise already takes 0.38 of its 0.4 mV at fast_hot.

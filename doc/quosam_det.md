@@ -19,7 +19,7 @@ The replica is the same circuit with Cc tied to vss, drawn beside the detector s
 | M7, R6 | nfet_01v8 36/12, 27k | the same | three ntail units |
 | R-Cd | 60k, 0.29 pF | 1M, 3.5 pF to vss, 2.9 pF to vdd, bypass 1/0.5 | |
 
-The currents at typical are 2.08 uA in the detector's first inverter, 10.08 uA in its second and 3.55 uA in its follower, and 4.17, 4.03 and 3.55 uA in the replica's. Detector and replica draw 27.45 uA and the bias 10.57 uA, 38.0 uA together (`signoff sim benches/records.toml block_currents --corner typical`, `runs/design/block_currents_typical.txt`, schematic). With the comparators of this round the whole circuit draws 93.1 uA with no input and 94.1 uA at 400 mV, clocked at 10 MHz, against the specification's 100 uA (clean-clone sign-off run at d757032, schematic). At 400 mV the detector's second stage is starved, so the excess current at full scale is smaller than before.
+The currents at typical are 2.09 uA in the detector's first inverter, 10.08 uA in its second and 3.56 uA in its follower, and 4.17, 4.03 and 3.56 uA in the replica's. Detector and replica draw 27.48 uA and the bias 10.58 uA, 38.1 uA together (`signoff sim benches/records.toml block_currents --corner typical`, `runs/design/block_currents_typical.txt`, extracted core). The whole circuit draws 93.1 uA with no input and 94.1 uA at 400 mV, clocked at 10 MHz, against the specification's 100 uA (clean-clone sign-off run at 2499b32, extracted core). At 400 mV the detector's second stage is starved, so the excess current at full scale is smaller than before.
 
 We coupled the inverters in voltage, the second of the two ways that the review allows (the first inverter's idle drop tracks the second inverter's gate-source voltage through the bias). The mirror coupling was tried first and failed on mismatch (see `failures/mirror-coupling.md`). The level branch of the bias holds copies of M2, RL1, M3, M5 and Rs2 in one string from vdd to vss, so its current is (vdd - V_M2 - Vgs_M3 - Vgs_M5) / (RL1 + Rs2). A copy of that current feeds the rectifier's bias diode. The rectifier then idles at the branch current, and d1 sits where M5 carries the same current. That current rises with supply and temperature, like the first cut's idle current, and it is what cancels most of the rise of the rectified fraction at cold (DR-13).
 
@@ -71,21 +71,21 @@ The chain reaches 95 % in 0.36 us at slow_cold (DR-11, DR-14), and the settle be
 
 The level branch carries about 2 uA at typical and sets both the rectifiers' idle current and d1. A copy of its current, through an LVT PMOS mirror, feeds the rectifier copy M7 with its Rs copy, which gives the node vbd. vb follows vbd through Rf (2M of res_high_po) against a 10 pF MIM, a pole near 8 kHz. The filter was 2 pF on vbd while the replica cancelled the noise of vb. Behind the slow replica filter that noise reaches the output in full, mostly from the PMOS mirror and Rs copy, because the rectifier takes vb at its gate (`failures/replica-filter-bias-noise.md`). A 10 pF MIM on vbd (pole near 130 kHz) brought the bias group at fast_hot from 168 to 157 uV input-referred, and Rf, which puts the pole under the replica filter's 27 kHz so that the replica cancels what is left, to 42 uV (`signoff sim signoff/quosam.toml noise --corner fast_hot`, schematic). An NMOS switch gated by start shorts Rf while the bias starts, so vb is not 20 us late. Running the branch at half the current to save 2 uA raised the noise by 3 dB and was undone. The tail branch is a follower that puts one diode drop of a two-diode stack across RB (470k), mirrored into the ntail unit. Its current falls with temperature (1.22, 1.13 and 1.04 uA at -40, 27 and 85 C, `runs/dr2/table.md`), while the level current rises.
 
-The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold in the first version (design runs of the front, not kept). With the 10 pF filter vb takes about 6 us to reach 0.70 V at typical. The start-up benches hold the circuit for 22 us after a ramp, past the start signal's fall.
+The ntail line carries about 20 pF of tail gates, and vb the two coupling capacitors through Rg. Each has a start-up device that charges it from vdd until a low-Vt sensing device passes its threshold and turns it off. After a 1 us supply ramp from zero, ntail reached 0.70 V (it settles at 0.73 V) 4.8 us after the start of the ramp at typical and 3.7 us at slow_cold in the first version (design runs of the front, not kept). With the 10 pF filter vb takes about 6 us to reach 0.70 V at typical. The start-up benches hold the circuit for 25 us after a ramp, past the start signal's fall (21.3 us at slow_cold on the extracted core).
 
 Both start-ups let go below their nodes' final values, and the rest is charged by the bias currents. The bias therefore exports a start signal that stays high until both start-ups have released and then for a fixed delay, while a 30 nA copy of the tail-branch current charges 0.5 pF on the node run. An inverter of long devices turns run into start, so its slow edge draws little. In operation start is low and draws nothing.
 
 ## Replica filter, supply step and start-up
 
-Two records benches check the slow replica filter at typical with no input, the whole chain with its ladder as load and the estimated wire loads. Both are schematic runs.
+Two records benches check the slow replica filter at typical with no input, the whole chain with its ladder as load. Both are runs of the extracted core.
 
 | Case | Figure | Result |
 |---|---|---|
-| +50 mV supply step, 1 ns edge | det_out - rep_out, highest and lowest | +6.7 mV, -19.4 mV |
-| | chain output, highest and lowest, against tap pair 0 | 4.3 mV and -37.0 mV against 22.0 mV |
-| 1 us supply ramp from zero | start falls (bypass opens) | 12.1 us |
-| | rep_out at that moment, from its final value | -0.9 mV |
-| | chain output after it, highest, against tap pair 0 | 0.8 mV against 21.7 mV |
+| +50 mV supply step, 1 ns edge | det_out - rep_out, highest and lowest | +5.6 mV, -16.5 mV |
+| | chain output, highest and lowest, against tap pair 0 | 4.2 mV and -35.9 mV against 22.0 mV |
+| 1 us supply ramp from zero | start falls (bypass opens) | 13.3 us |
+| | rep_out at that moment, from its final value | -0.7 mV |
+| | chain output after it, highest, against tap pair 0 | 0.7 mV against 21.7 mV |
 
 The step comes from `signoff sim benches/records.toml replica_step --corner typical` (`runs/design/replica_step_typical.txt`) and the ramp from `signoff sim benches/records.toml replica_start --corner typical` (`runs/design/replica_start_typical.txt`). Before the change the same step moved det_out - rep_out by 22.8 mV. The code stays at 0 in both cases, since the chain output stays under tap pair 0. The step response of det_out is not flat: it overshoots within the first 100 ns and dips while vb settles behind its filter, before it ends 0.415 of the step up. Only the early peak can raise the code, and C1 on vdd keeps it under the tap (`failures/supply-step-d1-lag.md`). A first version of the start delay opened the bypass 0.5 us after the start-ups let go and read 164 mV after it (`failures/bypass-release.md`). The low excursion matters with a signal present. On a range H code-3 level the same step reads lower codes for 13 or 14 reads of 100 ns and has not recovered when the record ends (`step_departures` of the startup bench in the clean-clone sign-off run at d757032, schematic), because det_out takes its 0.415 of the step over about a microsecond while rep_out takes it at once through the capacitor to vdd. No row holds it. The step departures are recorded at every corner by the sign-off run.
 
@@ -130,3 +130,24 @@ The noise bench gives 0.474 mV at typical, 0.352 mV at slow_cold and 0.617 mV at
 | slope at 40 mV | 1.08 mV/mV | 0.88 mV/mV |
 
 The replica side fell from 236 to 70 uV at typical. What is left of it is mostly the kT/C noise of its 6 pF filter. The bias group rose from 80 to 119 uV, because the replica no longer cancels vb. The chain without comparator 1 gives 0.49 mV at fast_hot, against the 0.33 mV that the budget gives it, and its largest parts are now the detector's second stage, the preamplifier, the bias and the detector's Rs.
+
+## Drawn and extracted
+
+The figures above are design runs of the schematic. With the detector, bias and preamplifier drawn and extracted (`layout.md`), the clean-clone sign-off run at 2499b32 gives a code-1 sigma of 0.72 dB at 27 and at 85 C. Across its 30 samples the offsets bench's shares are 0.66 and 0.68 dB for the detector and replica, 0.32 and 0.32 dB for the preamplifier, 0.17 and 0.16 dB for the ladder and 0.17 and 0.17 dB for comparator 1 (27 and 85 C). The extracted netlist draws other samples from the same seeds, because its devices come in another order.
+
+The noise in the same run is 0.30, 0.24 and 0.38 mV (typical, slow_cold, fast_hot), estimates from .noise. The groups, input-referred in uV rms:
+
+| Group | typical | fast_hot |
+|---|---|---|
+| detector side, all groups | 237 | 297 |
+| replica side, all groups | 77 | 101 |
+| preamplifier | 138 | 177 |
+| comparator 1's inputs | 101 | 120 |
+| bias | 34 | 44 |
+| second stage, detector / replica | 122 / 31 | 153 / 40 |
+| Rs, detector / replica | 106 / 23 | 134 / 30 |
+| Rg, detector / replica | 90 / 26 | 111 / 34 |
+| follower and R-Cd, detector / replica | 89 / 54 | 116 / 71 |
+| M1, detector / replica | 84 / 22 | 101 / 27 |
+| RL1, detector / replica | 80 / 17 | 100 / 23 |
+| slope at 40 mV | 0.96 mV/mV | 0.82 mV/mV |

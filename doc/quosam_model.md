@@ -33,16 +33,16 @@ The model then runs in Icarus (`tb/quosam_model_sweep.sv`). It finds each code-1
 
 ## Results
 
-From the clean-clone sign-off run at commit 0819c19 (its table is `runs/signoff/table.md` as committed at 439b9a9), with the drawn blocks extracted (reduced netlists) and the ladder and comparators as schematics:
+From the clean-clone sign-off run at commit 2499b32 (its table is `runs/signoff/table.md`), with the drawn blocks extracted (reduced netlists) and the ladder and comparators as schematics:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| code 1, range H, model and transistors | 41.24 and 41.35 mV | 34.24 and 34.35 mV | 46.81 and 46.81 mV |
-| code 1, range L, model and transistors | 84.60 and 82.54 mV | 71.61 and 69.70 mV | 94.92 and 92.85 mV |
-| code 1, range H, PRBS7, model and transistors | 29.54 and 29.98 mV | 24.20 and 24.83 mV | 33.76 and 34.02 mV |
-| model_agreement | 0.21 dB | 0.23 dB | 0.19 dB |
+| code 1, range H, model and transistors | 40.31 and 40.30 mV | 33.40 and 33.33 mV | 44.87 and 44.83 mV |
+| code 1, range L, model and transistors | 83.02 and 80.61 mV | 69.73 and 67.67 mV | 92.19 and 89.89 mV |
+| code 1, range H, PRBS7, model and transistors | 28.66 and 29.07 mV | 23.43 and 24.00 mV | 32.03 and 32.33 mV |
+| model_agreement | 0.26 dB | 0.26 dB | 0.22 dB |
 | sweep errors | 0 | 0 | 0 |
 
-Range L sits 0.2 dB high in the model at every corner, because the law fitted over 20 to 400 mV leans to the top of the range, where range L's first pair is crossed.
+Range L sits 0.22 to 0.26 dB high in the model at every corner, because the law fitted over 20 to 400 mV leans to the top of the range, where range L's first pair is crossed.
 
-The planted fault `tests/faults/ladder_centre_length.patch` gives the ladder's centre resistors their neighbours' length. In a scratch run at typical it moved the model's range H code-1 threshold from 41.2 to 21.0 mV, which the own row model_code1_h catches, while model_agreement stayed at 0.23 dB because the transistors moved with it.
+The planted fault `tests/faults/ladder_centre_length.patch` gives the ladder's centre resistors their neighbours' length. In the same sign-off run it moved the model's range H code-1 threshold to 20.2, 16.9 and 21.8 mV (typical, slow_cold, fast_hot), which the own row model_code1_h catches. In a scratch run on the earlier core model_agreement stayed at 0.23 dB, because the transistors moved with it.

@@ -7,4 +7,4 @@ In the first version the start signal fell about 0.5 us after both start-ups had
 Each start-up device lets go at a threshold below the node's final value, and the rest is charged by the bias currents into 10 pF on vb and about 20 pF of tail gates on ntail.
 
 ## Fix
-After both start-ups have released, run is charged by a 30 nA copy of the tail-branch current into 0.5 pF, so the bypass opens 12.1 us into the ramp at typical. rep_out is then 1.3 mV from its final value and the chain output stays under 2.3 mV after the release (`runs/design/replica_start_typical.txt`).
+After both start-ups have released, run is charged by a 30 nA copy of the tail-branch current into 0.5 pF, so the bypass opens 13.3 us into the ramp at typical on the extracted core. rep_out is then 0.7 mV from its final value and the chain output stays under 0.7 mV after the release (`runs/design/replica_start_typical.txt`).
