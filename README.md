@@ -56,7 +56,7 @@ The detector, bias and preamplifier are drawn in Magic Tcl and simulated from th
 | code1_h_sigma | met, 0.72 dB at 27 and 85 C extracted, against the 0.8 dB target. Attempt 6 brought it to 0.61 and 0.62 dB on the schematic (`runs/attempts/code1_h_sigma.md`). The extracted netlist draws other samples from the same seeds, and the detector's share is 0.66 and 0.68 dB (`doc/quosam_det.md`) |
 | noise | met after attempt 6, with 0.38 mV at fast_hot. The 0.35 mV target is not reached: at fast_hot the detector side gives 297 uV, the preamplifier 177 uV and comparator 1 120 uV at the input, and the rest of the way needs about 27 uA more (`runs/attempts/noise.md`) |
 | supply step on a code-3 level (record, no row) | the code reads 2 and 1 for 12 reads at typical and slow_cold and 14 at fast_hot after a +50 mV step, and is still 1 when the record ends 2 us later (`doc/failures/supply-step.md`) |
-| transistor sweeps (`make sweeps`, outside CI) | SWEEPS_STATUS |
+| transistor sweeps (`make sweeps`, outside CI) | recorded on the extracted core at typical, no falling, skipped or unreached code and no bubble, and the same code as the model at 172 of 184 points (`runs/sweeps/sweeps.txt`, `doc/datasheet.md`) |
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same run, with DRC, LVS, extraction and their own rows on Magic's netlists: the detector's input capacitance 235, 239 and 232 fF, the bias's start-up 6.2, 7.4 and 6.0 us and the preamplifier's gain 2.20, 2.42 and 2.15 (typical, slow_cold, fast_hot). Four planted faults were caught in the run: the flag asserting at the seventh sample (logic_bench, 172 failures), the ladder's centre resistors at their neighbours' length, which moves the model's range H code-1 threshold from 40.3 to 20.2 mV at typical (model_code1_h), the replica's Cc on the tap (cin of quosam_det, 616 to 647 fF) and a missing via2 in the preamplifier (LVS of quosam_preamp).
 

@@ -65,11 +65,11 @@ The chain output against a 1 GHz sine, with the ten ladder pairs (`runs/datashee
 
 ![chain output and pairs](datasheet_chain.png)
 
-The code against amplitude in 0.5 dB steps at typical. The line is the model, the points are the front and its comparators as transistors (`runs/sweeps/sweeps.txt`, `make sweeps`, sine at 200 MHz and PRBS7 at 1.25 Gb/s, the code being the count of comparators at 1 in the decision read 1.025 us after each step; each sweep runs as two halves, each starting from zero input). The model's sine law is fitted at 1 GHz, which the spread row puts within 0.06 dB of 200 MHz.
+The code against amplitude in 0.5 dB steps at typical. The line is the model, the points are the front and its comparators as transistors, with the drawn blocks extracted (`runs/sweeps/sweeps.txt`, `make sweeps` on the layouts of 2499b32, sine at 200 MHz and PRBS7 at 1.25 Gb/s, the code being the count of comparators at 1 in the decision read 1.025 us after each step; each sweep runs as two halves, each starting from zero input). The model's sine law is fitted at 1 GHz, which the spread row puts within 0.05 dB of 200 MHz.
 
 ![code against amplitude](datasheet_codes.png)
 
-The transistor sweeps have no falling, skipped or unreached code and no bubble (`make sweeps` at typical, 27 minutes on eight cores). Model and transistors give the same code at 167 of the 184 points. At the other 17 the transistors already read the next code one 0.5 dB step before the model, at the upper thresholds of each sweep, where the model sits 0.2 dB high (`quosam_model.md`).
+The transistor sweeps have no falling, skipped or unreached code and no bubble (`make sweeps` at typical, 28 minutes on eight cores). Model and transistors give the same code at 172 of the 184 points. At the other 12 the transistors already read the next code one 0.5 dB step before the model: five in range H with PRBS7, six in range L with PRBS7 and range L's code 1 with the sine, where the model sits up to 0.3 dB high (`quosam_model.md`).
 
 The code-1 threshold errors over the corners, from the sign-off run.
 
