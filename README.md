@@ -52,7 +52,8 @@ The detector, bias and preamplifier are drawn in Magic Tcl and simulated from th
 
 | Row | Status |
 |---|---|
-| every locked and own row | met on the extracted core in this run, and `signoff/pending` is empty |
+| every locked and own row | met on the extracted core in this run |
+| noise at the crossing ff_hot_low_supply (`make crossings`, outside CI) | 0.43 mV against 0.4 mV at ff, 1.62 V and 85 C, where the chain's slope at 40 mV falls to 0.70 mV/mV; the schematic gives the same. Listed in `signoff/pending`, and no attempt has been made on it yet (`runs/crossings/summary.md`) |
 | code1_h_sigma | met, 0.72 dB at 27 and 85 C extracted, against the 0.8 dB target. Attempt 6 brought it to 0.61 and 0.62 dB on the schematic (`runs/attempts/code1_h_sigma.md`). The extracted netlist draws other samples from the same seeds, and the detector's share is 0.66 and 0.68 dB (`doc/quosam_det.md`) |
 | noise | met after attempt 6, with 0.38 mV at fast_hot. The 0.35 mV target is not reached: at fast_hot the detector side gives 297 uV, the preamplifier 177 uV and comparator 1 120 uV at the input, and the rest of the way needs about 27 uA more (`runs/attempts/noise.md`) |
 | supply step on a code-3 level (record, no row) | the code reads 2 and 1 for 12 reads at typical and slow_cold and 14 at fast_hot after a +50 mV step, and is still 1 when the record ends 2 us later (`doc/failures/supply-step.md`) |

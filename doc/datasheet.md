@@ -57,6 +57,8 @@ Source: E is the extracted core (detector, bias and preamplifier drawn and extra
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | - | - | RTL |
 | Routed logic: violations, setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 39.86 ns, 0.23 ns | - | - | L |
 
+At the crossing of fast process, 1.62 V and 85 C, which the sign-off corners leave out, the noise is 0.43 mV and misses its row (`runs/crossings/summary.md`). Every other block bench at the three crossings stays within the specification.
+
 Each drawn block also passes DRC, LVS and its own row in its own configuration: input capacitance of the detector alone 235, 239 and 232 fF, bias start-up 6.2, 7.4 and 6.0 us, preamplifier gain 2.20, 2.42 and 2.15 (typical, slow_cold, fast_hot, Magic's netlists).
 
 ## Curves
