@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier are drawn in Magic Tcl and simulated from their extracted layouts (capacitance only, fingers and segments merged, `doc/layout.md`), and the ladder and comparators as schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2499b32, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). signoff's table marks a row "on the schematic" wherever its bench holds an undrawn cell. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier are drawn in Magic Tcl and simulated from their extracted layouts (capacitance only, fingers and segments merged, `doc/layout.md`), and the ladder and comparators as schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2499b32, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). A second clean-clone run at fe08467, with the documents and records of this round, gave the same values. signoff's table marks a row "on the schematic" wherever its bench holds an undrawn cell. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
