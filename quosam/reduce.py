@@ -3,6 +3,7 @@ import sys
 from collections import OrderedDict, defaultdict
 
 from .checks import MeasurementError
+from .spice import NUMBER
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.IGNORECASE)
 RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_high_po\S*)\s+(.*)$", re.IGNORECASE)
@@ -11,7 +12,7 @@ PARAMETER = re.compile(r"(\w+)=(\S+)")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 WRAPPER = re.compile(r"^sky130_fd_pr__res_high_po_(\d+)p(\d+)$", re.IGNORECASE)
 
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALED = re.compile(rf"^({NUMBER})(meg|[tgkmunpfa])?$", re.IGNORECASE)
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -32,7 +33,7 @@ def parameters(text, line, required):
 
 def number(text):
     """A SPICE number with its scale suffix (Magic writes large perimeters as 3.3k)."""
-    match = NUMBER.match(text)
+    match = SCALED.match(text)
     if not match:
         raise ValueError(text)
     return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
