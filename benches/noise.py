@@ -2,7 +2,7 @@ import math
 import sys
 
 from quosam import (MeasurementError, input_referred, integrate_density, read_figures,
-                    read_wrdata, slope)
+                    read_wrdata, settled_slope, slope)
 from quosam.bench import DECKS, Corner, emit
 from quosam.chain import chain_staircase
 from quosam.noise import assign_groups, device_densities, input_density, split_check
@@ -10,6 +10,8 @@ from quosam.spice import read_probes
 
 F_LOW, F_HIGH = 1e3, 5e6
 LOW, HIGH = 38.0, 42.0
+FIRST_HOLD, HOLD = 1.3e-6, 0.8e-6
+LONGER = 2
 SWEEP = {"points": 40, "start": f"{F_LOW:g}", "stop": f"{F_HIGH * 1.2:g}"}
 
 # GROUPS
@@ -108,8 +110,18 @@ def main():
     chain_power, powers, common = chain_noise(corner, groups)
     comparator_powers, whole_power = comparator_noise(corner, common, inputs)
     comparator_power = sum(comparator_powers.values())
-    low, high = chain_staircase(corner, "slope", [LOW, HIGH], hold=0.8e-6, first_hold=1.3e-6)
+    low, high = chain_staircase(corner, "slope", [LOW, HIGH], hold=HOLD, first_hold=FIRST_HOLD)
     gain = slope(LOW, low, HIGH, high)
+
+    # SETTLING
+    # The same two levels held twice as long; the slope read must agree with it.
+    low, high = chain_staircase(corner, "slope_longer", [LOW, HIGH], hold=LONGER * HOLD,
+                                first_hold=LONGER * FIRST_HOLD)
+    gain_longer = slope(LOW, low, HIGH, high)
+    print(f"slope {gain:.4f} mV/mV held {FIRST_HOLD * 1e6:g} and {HOLD * 1e6:g} us, "
+          f"{gain_longer:.4f} held {LONGER} times as long")
+    emit("slope_held_longer_mv_per_mv", gain_longer)
+    settled_slope(gain, gain_longer)
 
     # SPLIT
     # Every group is referred through the same slope, so shares of power hold at the input too.

@@ -136,6 +136,20 @@ def slope(a1, s1, a2, s2):
     return gain
 
 
+def settled_slope(read, settled, tolerance=0.02):
+    """Relative error of a slope read with the bench's holds against the same levels held longer.
+
+    Fails unless the two agree within the tolerance, which they do only once the chain settles."""
+    read = positive(read, "slope read")
+    settled = positive(settled, "slope held longer")
+    error = read / settled - 1.0
+    if abs(error) > tolerance:
+        raise MeasurementError(f"slope {read:.4g} read with the bench's holds is {error:+.1%} from "
+                               f"{settled:.4g} held longer, not within {tolerance:.0%}: the chain "
+                               "has not settled")
+    return error
+
+
 def input_referred(rms_out, slope):
     rms_out = finite(rms_out, "rms_out")
     if rms_out < 0.0:

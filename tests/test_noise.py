@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from quosam import (MeasurementError, db_mv, input_referred, integrate_density,
-                    power_law_threshold, read_wrdata, slope)
+                    power_law_threshold, read_wrdata, settled_slope, slope)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -57,6 +57,31 @@ def test_slope_rejects():
         slope(40.0, 10.0, 40.0, 30.0)
     with pytest.raises(MeasurementError, match="not positive"):
         slope(40.0, 30.0, 50.0, 10.0)
+
+
+def test_settled_slope_within():
+    assert settled_slope(0.9, 0.9) == pytest.approx(0.0)
+    assert settled_slope(0.9171, 0.9) == pytest.approx(0.019)
+    assert settled_slope(0.8838, 0.9) == pytest.approx(-0.018)
+
+
+def test_settled_slope_low_or_high_fails():
+    # the crossing's slope read early, below and above the settled one
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_slope(0.764, 0.918)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_slope(0.918, 0.764)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_slope(0.45, 0.9)
+
+
+def test_settled_slope_rejects():
+    with pytest.raises(MeasurementError, match="slope read"):
+        settled_slope(float("nan"), 0.9)
+    with pytest.raises(MeasurementError, match="held longer"):
+        settled_slope(0.9, 0.0)
+    with pytest.raises(MeasurementError, match="held longer"):
+        settled_slope(0.9, "garbled")
 
 
 def test_input_referred():
