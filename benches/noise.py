@@ -12,7 +12,7 @@ F_LOW, F_HIGH = 1e3, 5e6
 LOW, HIGH = 38.0, 42.0
 # SLOPE HOLDS
 # At ff, 1.62 V, 85 C the chain's output overshoots and comes back within about 2.5 us of the
-# first level and 1.5 us of the second.
+# first level and 2 us of the second.
 FIRST_HOLD, HOLD = 3.0e-6, 2.0e-6
 LONGER = 2
 SWEEP = {"points": 40, "start": f"{F_LOW:g}", "stop": f"{F_HIGH * 1.2:g}"}

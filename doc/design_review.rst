@@ -190,8 +190,8 @@ DR-30 from a CI run that failed, DR-31 from the replica_start record on the redr
        Comparators 2 to 7 run at about a third of the current with 24 um2 inputs. The gain
        ratio against a common-mode difference between the pairs moves the code-1 thresholds
        by 0.11 dB or less (``doc/quosam_cmp.md``).
-     - Row noise at every corner, whose bench prints comparator 1's inputs: 112 uV at fast_hot,
-       input-referred, and 0.38 mV in all. Rows thresholds_decisions and function for comparators 2 to 7.
+     - Row noise at every corner, whose bench prints comparator 1's inputs: 116 uV at fast_hot,
+       input-referred, and 0.37 mV in all. Rows thresholds_decisions and function for comparators 2 to 7.
    * - DR-18
      - Half of the detector's offset came after the rectifier.
      - high
@@ -281,3 +281,9 @@ DR-30 from a CI run that failed, DR-31 from the replica_start record on the redr
      - high
      - The schematic's finger widths. The hold is 25 us and checked against the fall.
      - Rows startup_hold and startup_signal.
+   * - DR-32
+     - Slope read 1.3 and 0.8 us after the steps, before the chain settled: 21 % low at ff,
+       1.62 V, 85 C, a false noise miss.
+     - high
+     - Holds 3 and 2 us; fails unless doubled holds agree within 2 %.
+     - Row noise.

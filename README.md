@@ -25,7 +25,7 @@ The detector, bias and preamplifier are drawn in Magic Tcl and simulated from th
 | thresholds_h_error, worst of seven, range H | 1 dB | 0.12 dB | - | - | extracted core |
 | thresholds_l_error, worst of seven, range L | 1 dB | 0.15 dB | - | - | extracted core |
 | code1_h_sigma, 30 samples, one draw at 27 and 85 C | 1 dB | 0.72 dB at 27 C, 0.72 dB at 85 C | - | - | extracted core |
-| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | extracted core, estimate from .noise |
+| noise, 1 kHz to 5 MHz at the input | 0.4 mV rms | 0.28 mV | 0.20 mV | 0.37 mV | extracted core, estimate from .noise |
 | settle, code 0 to 4 and back at 200 MHz | 1 us | 0.695 us | 0.895 us | 0.695 us | extracted core, read every 100 ns |
 | cin at 1 GHz | 250 fF | 236 fF | 241 fF | 232 fF | extracted core |
 | idd, clocked at 10 MHz, worst of no input and 400 mV | 100 uA | 94.1 uA | - | - | extracted core |
@@ -48,14 +48,14 @@ The detector, bias and preamplifier are drawn in Magic Tcl and simulated from th
 | model_code1_l (own row), model's range L code 1 | 59.9 to 106.4 mV | 83.0 mV | 69.7 mV | 92.2 mV | model, block runs of the extracted core |
 | model_sweeps (own row), falling, skipped or unreached codes | 0 | 0 | 0 | 0 | model, block runs of the extracted core |
 | flatness (stretch), spread from 200 MHz to 1.25 GHz | 0.5 dB | 0.05 dB | - | - | extracted core |
-| noise_stretch (stretch) | 0.25 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | extracted core |
+| noise_stretch (stretch) | 0.25 mV rms | 0.28 mV | 0.20 mV | 0.37 mV | extracted core |
 
 | Row | Status |
 |---|---|
 | every locked and own row | met on the extracted core in this run |
-| noise at the crossing ff_hot_low_supply (`make crossings`, outside CI) | 0.43 mV against 0.4 mV at ff, 1.62 V and 85 C, where the chain's slope at 40 mV falls to 0.70 mV/mV; the schematic gives the same. Listed in `signoff/pending`, and no attempt has been made on it yet (`runs/crossings/summary.md`) |
+| noise at the three crossings (`make crossings`, outside CI) | met, 0.23, 0.34 and 0.21 mV at ss_cold_rc_low, ff_hot_low_supply and tt_cold_high_supply; the noise bench fails unless its slope agrees within 2 % with the same levels held twice as long (`runs/crossings/summary.md`, `doc/failures/crossing-noise.md`) |
 | code1_h_sigma | met, 0.72 dB at 27 and 85 C extracted, against the 0.8 dB target. Attempt 6 brought it to 0.61 and 0.62 dB on the schematic (`runs/attempts/code1_h_sigma.md`). The extracted netlist draws other samples from the same seeds, and the detector's share is 0.66 and 0.68 dB (`doc/quosam_det.md`) |
-| noise | met after attempt 6, with 0.38 mV at fast_hot. The 0.35 mV target is not reached: at fast_hot the detector side gives 297 uV, the preamplifier 177 uV and comparator 1 120 uV at the input, and the rest of the way needs about 27 uA more (`runs/attempts/noise.md`) |
+| noise | met after attempt 6, with 0.37 mV at fast_hot. The plan's 0.35 mV target is not reached: at fast_hot the detector side gives 289 uV, the preamplifier 172 uV and comparator 1 116 uV at the input (`runs/attempts/noise.md` holds the attempts on the schematic) |
 | supply step on a code-3 level (record, no row) | the code reads 2 and 1 for 12 reads at typical and slow_cold and 14 at fast_hot after a +50 mV step, and is still 1 when the record ends 2 us later (`doc/failures/supply-step.md`) |
 | transistor sweeps (`make sweeps`, outside CI) | recorded on the extracted core at typical, no falling, skipped or unreached code and no bubble, and the same code as the model at 172 of 184 points (`runs/sweeps/sweeps.txt`, `doc/datasheet.md`) |
 

@@ -40,7 +40,7 @@ Source: E is the extracted core (detector, bias and preamplifier drawn and extra
 | Worst of seven thresholds, range H and L | 1 dB | 0.12 and 0.15 dB | - | - | E |
 | Wrong comparator decisions at 1 dB either side (typical) and 2.5 dB either side of code 1 | 0 | 0 | 0 | 0 | E |
 | Sigma of the range H code-1 threshold, 30 samples at 27 and 85 C | 1 dB | 0.72 and 0.72 dB | - | - | E |
-| Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.30 mV | 0.24 mV | 0.38 mV | E |
+| Input-referred noise, 1 kHz to 5 MHz, estimate from .noise | 0.4 mV rms | 0.28 mV | 0.20 mV | 0.37 mV | E |
 | Code settling, code 0 to 4 and back at 200 MHz | 1 us | 0.695 us | 0.895 us | 0.695 us | E |
 | Input capacitance at 1 GHz | 250 fF | 236 fF | 241 fF | 232 fF | E |
 | Supply current, 10 MHz clock, worst of no input and 400 mV | 100 uA | 94.1 uA | - | - | E |
@@ -50,14 +50,14 @@ Source: E is the extracted core (detector, bias and preamplifier drawn and extra
 | Code 0 and flag asserted after a supply ramp and after a +50 mV step, no input | 0 | 0 | 0 | 0 | E |
 | Flags and code 3 after a supply ramp with a code-3 level | 0 | 0 | 0 | 0 | E |
 | Threshold spread, 200 MHz to 1.25 GHz (stretch) | 0.5 dB | 0.05 dB | - | - | E |
-| Input-referred noise (stretch) | 0.25 mV rms | 0.30 mV, not met | 0.24 mV | 0.38 mV, not met | E |
+| Input-referred noise (stretch) | 0.25 mV rms | 0.28 mV, not met | 0.20 mV | 0.37 mV, not met | E |
 | Model against transistors, both code-1 thresholds | 0.5 dB | 0.26 dB | 0.26 dB | 0.22 dB | M and E |
 | Model's code-1 thresholds, range H and L | 30.0 to 53.3 and 59.9 to 106.4 mV | 40.3 and 83.0 mV | 33.4 and 69.7 mV | 44.9 and 92.2 mV | M |
 | Model sweeps: falling, skipped or unreached codes | 0 | 0 | 0 | 0 | M |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | - | - | RTL |
 | Routed logic: violations, setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | 0, 39.86 ns, 0.23 ns | - | - | L |
 
-At the crossing of fast process, 1.62 V and 85 C, which the sign-off corners leave out, the noise is 0.43 mV and misses its row (`runs/crossings/summary.md`). Every other block bench at the three crossings stays within the specification.
+At the three crossings that the sign-off corners leave out, every block bench stays within the specification. The noise is 0.23 mV at slow process, 1.62 V and -40 C, 0.34 mV at fast process, 1.62 V and 85 C, and 0.21 mV at typical process, 1.98 V and -40 C (`runs/crossings/summary.md`, extracted core).
 
 Each drawn block also passes DRC, LVS and its own row in its own configuration: input capacitance of the detector alone 235, 239 and 232 fF, bias start-up 6.2, 7.4 and 6.0 us, preamplifier gain 2.20, 2.42 and 2.15 (typical, slow_cold, fast_hot, Magic's netlists).
 

@@ -135,19 +135,19 @@ The replica side fell from 236 to 70 uV at typical. What is left of it is mostly
 
 The figures above are design runs of the schematic. With the detector, bias and preamplifier drawn and extracted (`layout.md`), the clean-clone sign-off run at 2499b32 gives a code-1 sigma of 0.72 dB at 27 and at 85 C. Across its 30 samples the offsets bench's shares are 0.66 and 0.68 dB for the detector and replica, 0.32 and 0.32 dB for the preamplifier, 0.17 and 0.16 dB for the ladder and 0.17 and 0.17 dB for comparator 1 (27 and 85 C). The extracted netlist draws other samples from the same seeds, because its devices come in another order.
 
-The noise in the same run is 0.30, 0.24 and 0.38 mV (typical, slow_cold, fast_hot), estimates from .noise. The groups, input-referred in uV rms:
+The noise is 0.28, 0.20 and 0.37 mV (typical, slow_cold, fast_hot), estimates from .noise referred through the chain's slope between 38 and 42 mV, each level held until the chain has settled (`signoff sim signoff/quosam.toml noise --corner CORNER`). The groups, input-referred in uV rms:
 
 | Group | typical | fast_hot |
 |---|---|---|
-| detector side, all groups | 237 | 297 |
-| replica side, all groups | 77 | 101 |
-| preamplifier | 138 | 177 |
-| comparator 1's inputs | 101 | 120 |
-| bias | 34 | 44 |
-| second stage, detector / replica | 122 / 31 | 153 / 40 |
-| Rs, detector / replica | 106 / 23 | 134 / 30 |
-| Rg, detector / replica | 90 / 26 | 111 / 34 |
-| follower and R-Cd, detector / replica | 89 / 54 | 116 / 71 |
-| M1, detector / replica | 84 / 22 | 101 / 27 |
-| RL1, detector / replica | 80 / 17 | 100 / 23 |
-| slope at 40 mV | 0.96 mV/mV | 0.82 mV/mV |
+| detector side, all groups | 219 | 289 |
+| replica side, all groups | 71 | 98 |
+| preamplifier | 127 | 172 |
+| comparator 1's inputs | 93 | 116 |
+| bias | 32 | 43 |
+| second stage, detector / replica | 112 / 29 | 148 / 39 |
+| Rs, detector / replica | 98 / 22 | 130 / 29 |
+| Rg, detector / replica | 83 / 24 | 108 / 33 |
+| follower and R-Cd, detector / replica | 82 / 50 | 113 / 69 |
+| M1, detector / replica | 78 / 20 | 98 / 27 |
+| RL1, detector / replica | 74 / 16 | 97 / 22 |
+| slope at 40 mV | 1.04 mV/mV | 0.85 mV/mV |
