@@ -16,7 +16,7 @@ bias: level branch (copies of RL1, the diode, M5 and Rs2) ─ vb;  tail branch, 
 
 ## Results
 
-The detector, bias and preamplifier are drawn in Magic Tcl and simulated from their extracted layouts (capacitance only, fingers and segments merged, `doc/layout.md`), and the ladder and comparators as schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 2499b32, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). A second clean-clone run at fe08467, with the documents and records of this round, gave the same values. signoff's table marks a row "on the schematic" wherever its bench holds an undrawn cell. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
+The detector, bias and preamplifier are drawn in Magic Tcl and simulated from their extracted layouts (capacitance only, fingers and segments merged, `doc/layout.md`), and the ladder and comparators as schematics with estimated wire loads. Every figure below comes from `signoff run signoff/quosam.toml` as `make check` ran it from `.ci/run` on a clean clone in a new folder, with `../shared` beside it and an empty HOME, at commit 05ab22c, which ended SIGNOFF PASS with the lock compared (its table is kept in `runs/signoff/table.md`). Every row has the value of the clean-clone run at 2499b32 except noise and noise_stretch, whose bench now holds its slope levels until the chain has settled (`doc/failures/crossing-noise.md`). signoff's table marks a row "on the schematic" wherever its bench holds an undrawn cell. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same core at the same corner (`doc/quosam_model.md`). The flow rows come from the routed logic. The four threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. A dash is a corner at which the specification does not hold the row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -91,26 +91,26 @@ The project needs the machine's EDA tools (ngspice, xschem, Magic, Netgen, Yosys
 
 ## CPU time per bench
 
-Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit 2499b32. Up to eight runs shared eight cores and each ngspice run uses one thread. The thresholds bench runs its curve and its two ranges' decisions three at a time, and the flatness curves and the model's two laws run two at a time, so their CPU time is larger than the time given. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`.
+Time of one run of each bench, read from the file times of the clean-clone sign-off run at commit 05ab22c. Up to eight runs shared eight cores and each ngspice run uses one thread. The thresholds bench runs its curve and its two ranges' decisions three at a time, and the flatness curves and the model's two laws run two at a time, so their CPU time is larger than the time given. The offsets bench runs once for each of its 60 samples. The limit is each bench's `minutes` in `signoff/quosam.toml`.
 
 | Bench | Limit | typical | slow_cold | fast_hot | Runs in a sign-off run | Time in a sign-off run |
 |---|---|---|---|---|---|---|
-| thresholds | 20 min | 4.0 min | 2.9 min | 2.6 min | 3 | 9.4 min |
-| offsets | 10 min | 38 s a sample, 71 s at most | - | - | 60 | 38.5 min |
-| noise | 10 min | 0.5 min | 0.4 min | 0.4 min | 3 | 1.3 min |
-| settle | 20 min | 2.6 min | 2.8 min | 2.8 min | 3 | 8.2 min |
+| thresholds | 20 min | 4.0 min | 2.2 min | 2.2 min | 3 | 8.5 min |
+| offsets | 10 min | 32 s a sample, 58 s at most | - | - | 60 | 31.6 min |
+| noise | 10 min | 1.9 min | 1.9 min | 1.9 min | 3 | 5.6 min |
+| settle | 20 min | 3.8 min | 4.0 min | 4.0 min | 3 | 11.8 min |
 | cin | - | under 1 s | under 1 s | under 1 s | 3 | under 0.1 min |
-| supply | 20 min | 2.1 min | - | - | 1 | 2.1 min |
-| whole | 25 min | 7.9 min | 7.9 min | 7.9 min | 3 | 23.6 min |
-| prbs7 | 10 min | 5.0 min | 4.6 min | 3.9 min | 3 | 13.4 min |
-| startup | 25 min | 4.6 min | 4.4 min | 4.4 min | 3 | 13.4 min |
-| startup_signal | 25 min | 6.6 min | 6.6 min | 6.7 min | 3 | 19.9 min |
-| flatness | 10 min | 2.7 min | - | - | 1 | 2.7 min |
-| model | 15 min | 4.6 min | 4.5 min | 4.4 min | 3 | 13.5 min |
+| supply | 20 min | 2.9 min | - | - | 1 | 2.9 min |
+| whole | 25 min | 9.7 min | 9.5 min | 9.1 min | 3 | 28.3 min |
+| prbs7 | 10 min | 4.2 min | 3.7 min | 3.4 min | 3 | 11.2 min |
+| startup | 25 min | 5.6 min | 5.6 min | 5.6 min | 3 | 16.8 min |
+| startup_signal | 25 min | 9.1 min | 8.6 min | 8.7 min | 3 | 26.4 min |
+| flatness | 10 min | 2.3 min | - | - | 1 | 2.3 min |
+| model | 15 min | 4.2 min | 4.3 min | 3.9 min | 3 | 12.5 min |
 | logic, reset | 5 min | under 5 s | - | - | 2 | under 0.1 min |
-| flow | 10 min | 1.6 min | - | - | 1 | 1.6 min |
+| flow | 10 min | 1.7 min | - | - | 1 | 1.7 min |
 
-The spec check took 1267 s on eight cores for 148 minutes of runs, and the two planted faults it reruns 226 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 26 minutes and 168 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time. Every bench took under a third of its limit except prbs7 (5.0 of 10 minutes). The clean-clone run at d8328c4, with the schematics and the same benches, took 331 minutes of CPU on a slower machine, so run times differ about twofold from one machine to the next (`doc/failures/bench-time-out.md`).
+The spec check took 1485 s on eight cores for 160 minutes of runs, and the two planted faults it reruns 198 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 29 minutes and 178 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time. The noise bench takes 4.3 minutes more than at 2499b32, because it runs its slope staircase twice, at its own holds and twice as long. Every bench took under a third of its limit except prbs7 (4.2 of 10 minutes), whole (9.7 of 25) and startup_signal (9.1 of 25). The last two took 7.9 and 6.6 minutes in the run at 2499b32, with the same circuit and benches. The clean-clone run at d8328c4, with the schematics and the same benches, took 331 minutes of CPU on a slower machine, so run times differ about twofold from one machine to the next (`doc/failures/bench-time-out.md`).
 
 The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 25 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two start-up benches take 33 of the 148 minutes, and their hold follows from the bias start signal's delay (21.3 us at slow_cold); a shorter delay would shorten both.
 

@@ -31,7 +31,7 @@ The code needs up to about 22 us after the supply ramp (21.3 us at slow_cold, 13
 
 ## Results
 
-Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. The threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. Every figure is from the clean-clone sign-off run at commit 2499b32 (its table is `runs/signoff/table.md`) unless it names another run.
+Source: E is the extracted core (detector, bias and preamplifier drawn and extracted, ladder and comparators as schematics with estimated wire loads), M the real-number model with parameters from block runs of the same core at the same corner, L the routed logic. The threshold rows are judged with a sine, from the chain's curve at 1 GHz and the comparators' decisions at 200 MHz. Every figure is from the clean-clone sign-off run at commit 05ab22c (its table is `runs/signoff/table.md`) unless it names another run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit 2499b32; the verdict was SIGNOFF PASS with the detector, bias and preamplifier simulated from their extracted layouts (reduced netlists) and the ladder and comparators as schematics with estimated wire loads; signoff marks a row 'on the schematic' where a bench holds any schematic cell; the three block configurations ended SIGNOFF PASS, and signoff/pending was empty
+# signoff run signoff/quosam.toml, as make check ran it from .ci/run on a clean clone in a new folder with ../shared beside it and an empty HOME, at commit 05ab22c; the verdict was SIGNOFF PASS with the detector, bias and preamplifier simulated from their extracted layouts (reduced netlists) and the ladder and comparators as schematics with estimated wire loads; signoff marks a row 'on the schematic' where a bench holds any schematic cell; the three block configurations ended SIGNOFF PASS, and signoff/pending was empty
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -7,8 +7,8 @@
 | Range H, worst of the seven thresholds, distance from 40.0 mV peak and every 2 dB above | at most 1 | 0.12496 | dB | typical | 0.12496 | 0.12496 | met on the schematic |
 | Range L, worst of the seven thresholds, distance from 79.8 mV peak and every 2 dB above | at most 1 | 0.15215 | dB | typical | 0.15215 | 0.15215 | met on the schematic |
 | Sigma of the range H code-1 threshold, offsets of detector, replica, ladder, preamplifier and comparator referred through the measured conversion gain | at most 1 | 0.7218 | dB | typical temp=85, sigma of 30 samples | 0.71605 | 0.7218 | met on the schematic |
-| Input-referred noise at the range H code-1 threshold, 1 kHz to 5 MHz, estimated from .noise of the chain and the comparator input pair | at most 0.4 | 0.38214 | mV rms | fast_hot | 0.23642 | 0.38214 | met on the schematic |
-| Input-referred noise, stretch goal | at most 0.25 | 0.38214 | mV rms | fast_hot | 0.23642 | 0.38214 | missed on the schematic (stretch) |
+| Input-referred noise at the range H code-1 threshold, 1 kHz to 5 MHz, estimated from .noise of the chain and the comparator input pair | at most 0.4 | 0.37102 | mV rms | fast_hot | 0.20312 | 0.37102 | met on the schematic |
+| Input-referred noise, stretch goal | at most 0.25 | 0.37102 | mV rms | fast_hot | 0.20312 | 0.37102 | missed on the schematic (stretch) |
 | Code settling after a 200 MHz step from code 0 to code 4 and back, whole circuit with its logic | at most 1 | 0.895 | us | slow_cold | 0.695 | 0.895 | met on the schematic |
 | Input capacitance at the tap at 1 GHz, extracted | at most 250 | 240.59 | fF | slow_cold | 232.3 | 240.59 | met |
 | Supply current clocked at 10 MHz, worst of no input and a 400 mV peak input | at most 100 | 94.105 | uA | typical | 94.105 | 94.105 | met on the schematic |
