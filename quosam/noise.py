@@ -139,7 +139,7 @@ def slope(a1, s1, a2, s2):
 def settled_slope(read, settled, tolerance=0.02):
     """Relative error of a slope read with the bench's holds against the same levels held longer.
 
-    Fails unless the two agree within the tolerance, which they do only once the chain settles."""
+    Fails unless the two agree within the tolerance."""
     read = positive(read, "slope read")
     settled = positive(settled, "slope held longer")
     error = read / settled - 1.0
