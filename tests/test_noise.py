@@ -66,7 +66,7 @@ def test_settled_slope_within():
 
 
 def test_settled_slope_low_or_high_fails():
-    # the crossing's slope read early, below and above the settled one
+    # 17 % low, the same pair swapped, and a factor of 2
     with pytest.raises(MeasurementError, match="not settled"):
         settled_slope(0.764, 0.918)
     with pytest.raises(MeasurementError, match="not settled"):

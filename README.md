@@ -112,7 +112,7 @@ Time of one run of each bench, read from the file times of the clean-clone sign-
 
 The spec check took 1485 s on eight cores for 160 minutes of runs, and the two planted faults it reruns 198 s more, mostly the ladder fault's model bench at each corner. The whole of `.ci/run`, build included, took 29 minutes and 178 minutes of CPU. That is over the 150 minutes that a machine with two cores allows within CI's time. The noise bench takes 4.3 minutes more than at 2499b32, because it runs its slope staircase twice, at its own holds and twice as long. Every bench took under a third of its limit except prbs7 (4.2 of 10 minutes), whole (9.7 of 25) and startup_signal (9.1 of 25). The last two took 7.9 and 6.6 minutes in the run at 2499b32, with the same circuit and benches. The clean-clone run at d8328c4, with the schematics and the same benches, took 331 minutes of CPU on a slower machine, so run times differ about twofold from one machine to the next (`doc/failures/bench-time-out.md`).
 
-The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 25 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two start-up benches take 33 of the 148 minutes, and their hold follows from the bias start signal's delay (21.3 us at slow_cold); a shorter delay would shorten both.
+The whole bench was split earlier (DR-22): `whole` keeps the sine staircase and every code through d_cosim, `prbs7` the PRBS7 staircase, `startup` the ramp with no input, the supply step and the step on a code-3 level, and `startup_signal` the ramp with a code-3 level present. The ramps run with the RTL through d_cosim, because their 25 us hold with the cell netlist would take three times as long; the settle and supply benches run the cell netlist. The two start-up benches take 43 of the 160 minutes, and their hold follows from the bias start signal's delay (21.3 us at slow_cold); a shorter delay would shorten both.
 
 ## Layout of the project
 
